@@ -1,0 +1,49 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+DESIGN ?= buf32
+SIZES ?= tests/cases/buf32_start.json
+CELLS := build/cells
+EXTRACTED := build/extracted
+export PDK_ROOT ?= /opt/pdk
+
+.PHONY: all setup lock schematics layout cells extract bank signoff test pending clean
+
+all: signoff bank
+
+setup: $(VENV)/done
+
+$(VENV)/done: pyproject.toml
+	$(PYTHON) -m venv --system-site-packages $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# maintainers only: copy the locked specification; the copies are never edited
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+schematics: setup
+	$(PY) -m ledgm schematic $(SIZES) --out $(CELLS)
+
+layout: setup
+	$(PY) -m ledgm layout $(SIZES) --out $(CELLS)
+
+cells: schematics layout
+
+extract: cells
+	signoff extract signoff/$(DESIGN).toml rgd_bank inpair_n inpair_p
+
+bank: extract
+	$(PY) -m ledgm bank $(EXTRACTED)/rgd_bank.spice --json $(CELLS)/rgd_bank_r.json
+
+signoff: cells
+	$(PY) -m ledgm signoff $(DESIGN)
+
+test: cells
+	$(PY) -m pytest -q tests
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

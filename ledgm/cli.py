@@ -1,0 +1,106 @@
+"""The ledgm command."""
+
+import argparse
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+from . import bank, kit, sizes
+from .layout import canvas, devices
+from .schematic import SchematicError
+
+ERRORS = (kit.KitError, sizes.SizesError, SchematicError, devices.DeviceError, canvas.RouteError, bank.BankError)
+
+
+def _kit(name):
+    return kit.Kit(name)
+
+
+def cmd_schematic(args):
+    from . import schematic
+    design = sizes.load(args.sizes)
+    process = _kit(args.kit or design.kit)
+    for name, path in schematic.build(design, process, args.out).items():
+        print(f"{name}: {path}")
+
+
+def cmd_layout(args):
+    from .layout import cells
+    design = sizes.load(args.sizes)
+    process = _kit(args.kit or design.kit)
+    for name, path in cells.build(design, process, args.out).items():
+        print(f"{name}: {path}")
+
+
+def cmd_bank(args):
+    process = _kit(args.kit)
+    values = bank.measure(process, args.netlist, corner=args.corner, vdd=args.vdd, vbot=args.vbot,
+                          current=args.current)
+    print(f"rgd_bank at {args.corner}, VDD {args.vdd} V, BOT {args.vbot} V, {args.current * 1e6:g} uA into TOP")
+    print(bank.table(values))
+    smallest, largest = bank.steps(values)
+    print(f"step from code to code: smallest {smallest / 1e3:.2f} kOhm, largest {largest / 1e3:.2f} kOhm")
+    if args.json:
+        record = {"netlist": str(args.netlist), "corner": args.corner, "vdd": args.vdd, "vbot": args.vbot,
+                  "current": args.current, "r_ohm": values}
+        Path(args.json).parent.mkdir(parents=True, exist_ok=True)
+        Path(args.json).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def cmd_signoff(args):
+    config = Path("signoff") / f"{args.design}.toml"
+    if not config.is_file():
+        raise kit.KitError(f"{config} does not exist; run ledgm signoff from the project's root")
+    command = ["signoff", "run", str(config)] + (["-v"] if args.verbose else [])
+    try:
+        return subprocess.run(command).returncode
+    except FileNotFoundError:
+        raise kit.KitError("signoff is not on PATH") from None
+
+
+def parser():
+    top = argparse.ArgumentParser(prog="ledgm", description=__doc__)
+    commands = top.add_subparsers(dest="command", required=True)
+
+    schematic = commands.add_parser("schematic", help="write and netlist the cells' xschem schematics")
+    schematic.add_argument("sizes", help="sizes file (JSON)")
+    schematic.add_argument("--out", default="build/cells")
+    schematic.add_argument("--kit", help="kit name; default: the sizes file's")
+    schematic.set_defaults(run=cmd_schematic)
+
+    layout = commands.add_parser("layout", help="draw the cells' layouts")
+    layout.add_argument("sizes", help="sizes file (JSON)")
+    layout.add_argument("--out", default="build/cells")
+    layout.add_argument("--kit", help="kit name; default: the sizes file's")
+    layout.set_defaults(run=cmd_layout)
+
+    measure = commands.add_parser("bank", help="measure R(code) of rgd_bank on its extracted netlist")
+    measure.add_argument("netlist", help="extracted netlist, from signoff extract")
+    measure.add_argument("--kit", default="sky130")
+    measure.add_argument("--corner", default="tt", choices=sorted(bank.CORNERS))
+    measure.add_argument("--vdd", type=float, default=5.0)
+    measure.add_argument("--vbot", type=float, default=1.0, help="BOT voltage (V)")
+    measure.add_argument("--current", type=float, default=1e-6, help="test current into TOP (A)")
+    measure.add_argument("--json", help="also write the values here")
+    measure.set_defaults(run=cmd_bank)
+
+    run = commands.add_parser("signoff", help="run signoff run signoff/DESIGN.toml")
+    run.add_argument("design", nargs="?", default="buf32")
+    run.add_argument("-v", "--verbose", action="store_true")
+    run.set_defaults(run=cmd_signoff)
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        code = args.run(args)
+    except ERRORS as error:
+        print(f"ledgm {args.command}: {error}", file=sys.stderr)
+        return 2
+    return code or 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

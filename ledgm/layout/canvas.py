@@ -1,0 +1,297 @@
+"""Placement, taps, rings and a two-layer router on top of klayout.db.
+
+Every connection is a met2 vertical from a terminal (via1 onto its met1) to a met3 track of its net
+(via2), so wires of different nets meet only where a vertical crosses a track, on different layers.
+A net with rails (tap strips, ring sides) drops each terminal onto a rail where it can.
+"""
+
+from collections import defaultdict
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from .tech import (CONTACT, CONTACT_PITCH, IMPLANT_OVER_TAP, LAYERS, MET2_END, MET2_SPACE, MET2_WIDTH,
+                   MET3_END, MET3_MIN_LENGTH, MET3_SPACE, MET3_WIDTH, TAP_WIDTH, VIA, VIA2, VIA_PAD_LONG,
+                   VIA_PAD_SHORT, snap)
+
+
+class RouteError(Exception):
+    pass
+
+
+@dataclass
+class Rail:
+    net: str
+    x1: float
+    x2: float
+    y: float
+
+
+@dataclass
+class Vertical:
+    net: str
+    x: float
+    y1: float
+    y2: float
+
+
+@dataclass
+class Track:
+    net: str
+    y: float
+    x1: float
+    x2: float
+
+
+def _overlap(a1, a2, b1, b2, space):
+    return a1 < b2 + space and b1 < a2 + space
+
+
+class Canvas:
+    def __init__(self, layout, name):
+        self.layout = layout
+        self.cell = layout.create_cell(name)
+        self.pins = defaultdict(list)
+        self.rails = defaultdict(list)
+        self.verticals = []
+        self.tracks = []
+
+    # drawing
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DBox(x1, y1, x2, y2))
+
+    def region(self, layer, region):
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(region)
+
+    def text(self, layer, string, x, y):
+        self.cell.shapes(self.layout.layer(*LAYERS[layer])).insert(db.DText(string, snap(x), snap(y)))
+
+    def square(self, layer, x, y, size):
+        # centre on the grid first, so that every edge is on it too
+        x, y = snap(x), snap(y)
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via1(self, x, y, horizontal=False):
+        x, y = snap(x), snap(y)
+        long, short = (VIA_PAD_LONG, VIA_PAD_SHORT) if horizontal else (VIA_PAD_SHORT, VIA_PAD_LONG)
+        self.box("met1", x - long / 2, y - short / 2, x + long / 2, y + short / 2)
+        self.square("via", x, y, VIA)
+
+    def bbox(self):
+        return self.cell.dbbox()
+
+    # devices
+    def instance(self, device, x, y):
+        """Place a device so that its reference x (first strip, or left edge) is at x and its diffusion
+        (or body) starts at y."""
+        reference = device.strips[0].center().x if device.strips else device.bbox.left
+        base = device.diff.bottom if device.diff else device.bbox.bottom
+        trans = db.DTrans(db.DVector(snap(x - reference), snap(y - base)))
+        self.cell.insert(db.DCellInstArray(self.layout.cell(device.name).cell_index(), trans))
+        return trans
+
+    def mos(self, device, x, y, source, drain, gate, gate_side="left"):
+        """Place a transistor with its first source strip at x and its diffusion starting at y, and give
+        every source, drain and gate its pin. Returns its drawn box, gate via included."""
+        trans = self.instance(device, x, y)
+        strips = [trans * box for box in device.strips]
+        for index, strip in enumerate(strips):
+            net = source if index % 2 == 0 else drain
+            centre = strip.center()
+            self.via1(centre.x, centre.y)
+            self.pins[net].append((snap(centre.x), snap(centre.y)))
+        gates = [trans * box for box in device.gates]
+        bar = gates[0]
+        for box in gates[1:]:
+            bar += box
+        if gate_side == "left":
+            pad = snap(strips[0].center().x - 0.6)
+        else:
+            pad = snap(strips[-1].center().x + 0.6)
+        # one bar over every finger's gate contact, run out to a via beside the device
+        self.box("met1", min(bar.left, pad), bar.bottom, max(bar.right, pad), bar.top)
+        gate_y = snap(bar.center().y)
+        self.via1(pad, gate_y, horizontal=True)
+        self.pins[gate].append((pad, gate_y))
+        drawn = trans * device.bbox
+        return db.DBox(min(drawn.left, pad - 0.3), drawn.bottom, max(drawn.right, pad + 0.3), bar.top + 0.2)
+
+    def resistor(self, device, x, y):
+        """Place a resistor with its left edge at x and its bottom at y; returns its bottom and top heads."""
+        trans = self.instance(device, x, y)
+        return [trans * box for box in device.heads]
+
+    # taps
+    def _contacts(self, x1, x2, y):
+        count = int((x2 - x1 - 2 * 0.2 - CONTACT) / CONTACT_PITCH) + 1
+        start = (x1 + x2) / 2 - (count - 1) * CONTACT_PITCH / 2
+        for index in range(count):
+            cx = start + index * CONTACT_PITCH
+            self.square("licon", cx, y, CONTACT)
+            self.square("mcon", cx, y, CONTACT)
+
+    def _contacts_vertical(self, x, y1, y2):
+        count = int((y2 - y1 - 2 * 0.2 - CONTACT) / CONTACT_PITCH) + 1
+        start = (y1 + y2) / 2 - (count - 1) * CONTACT_PITCH / 2
+        for index in range(count):
+            cy = start + index * CONTACT_PITCH
+            self.square("licon", x, cy, CONTACT)
+            self.square("mcon", x, cy, CONTACT)
+
+    def tap_rail(self, net, kind, x1, x2, y):
+        """A horizontal tap strip with its contacts and met1, centred on y."""
+        half = TAP_WIDTH / 2
+        for layer in ("tap", "li", "met1"):
+            self.box(layer, x1, y - half, x2, y + half)
+        margin = IMPLANT_OVER_TAP
+        self.box("psdm" if kind == "p" else "nsdm", x1 - margin, y - half - margin, x2 + margin, y + half + margin)
+        self._contacts(x1, x2, y)
+        self.rails[net].append(Rail(net, snap(x1), snap(x2), snap(y)))
+
+    def ring(self, net, kind, x1, y1, x2, y2):
+        """A guard ring whose inner edge is the box given; its top and bottom sides are rails."""
+        width = TAP_WIDTH
+        sides = [(x1 - width, y1 - width, x2 + width, y1), (x1 - width, y2, x2 + width, y2 + width),
+                 (x1 - width, y1, x1, y2), (x2, y1, x2 + width, y2)]
+        for side in sides:
+            for layer in ("tap", "li", "met1"):
+                self.box(layer, *side)
+        self._contacts(x1 - width, x2 + width, y1 - width / 2)
+        self._contacts(x1 - width, x2 + width, y2 + width / 2)
+        self._contacts_vertical(x1 - width / 2, y1, y2)
+        self._contacts_vertical(x2 + width / 2, y1, y2)
+        margin = IMPLANT_OVER_TAP
+        outer = db.DBox(x1 - width - margin, y1 - width - margin, x2 + width + margin, y2 + width + margin)
+        inner = db.DBox(x1 + margin, y1 + margin, x2 - margin, y2 - margin)
+        dbu = self.layout.dbu
+        implant = db.Region(outer.to_itype(dbu)) - db.Region(inner.to_itype(dbu))
+        self.region("psdm" if kind == "p" else "nsdm", implant)
+        half = width / 2
+        self.rails[net].append(Rail(net, snap(x1 - width), snap(x2 + width), snap(y1 - half)))
+        self.rails[net].append(Rail(net, snap(x1 - width), snap(x2 + width), snap(y2 + half)))
+        return db.DBox(x1 - width, y1 - width, x2 + width, y2 + width)
+
+    # routing
+    def _vertical_free(self, net, x, y1, y2):
+        y1, y2 = sorted((y1, y2))
+        for other in self.verticals:
+            # wires of one net either coincide or keep their spacing too
+            if other.net == net and abs(other.x - x) < 1e-6:
+                continue
+            if abs(other.x - x) < MET2_WIDTH + MET2_SPACE - 1e-9 and _overlap(
+                    y1 - MET2_END, y2 + MET2_END, other.y1 - MET2_END, other.y2 + MET2_END, MET2_SPACE - 1e-9):
+                return False
+        return True
+
+    def _track_free(self, net, y, x1, x2):
+        for other in self.tracks:
+            if other.net == net and abs(other.y - y) < 1e-6:
+                continue
+            if abs(other.y - y) < MET3_WIDTH + MET3_SPACE - 1e-9 and _overlap(
+                    x1 - MET3_END, x2 + MET3_END, other.x1 - MET3_END, other.x2 + MET3_END, MET3_SPACE - 1e-9):
+                return False
+        return True
+
+    def _add_vertical(self, net, x, y1, y2):
+        y1, y2 = sorted((y1, y2))
+        self.verticals.append(Vertical(net, x, y1, y2))
+        self.box("met2", x - MET2_WIDTH / 2, y1 - MET2_END, x + MET2_WIDTH / 2, y2 + MET2_END)
+
+    def _add_track(self, net, y, x1, x2):
+        x1, x2 = sorted((x1, x2))
+        if x2 - x1 < MET3_MIN_LENGTH:
+            middle = (x1 + x2) / 2
+            x1, x2 = middle - MET3_MIN_LENGTH / 2, middle + MET3_MIN_LENGTH / 2
+        self.tracks.append(Track(net, y, x1, x2))
+        self.box("met3", x1 - MET3_END, y - MET3_WIDTH / 2, x2 + MET3_END, y + MET3_WIDTH / 2)
+
+    def _rail_drop(self, net, x, y):
+        """Join a pin straight up or down to a rail of its net, the nearest first."""
+        for rail in sorted(self.rails[net], key=lambda rail: abs(rail.y - y)):
+            if rail.x1 + 0.2 <= x <= rail.x2 - 0.2 and self._vertical_free(net, x, y, rail.y):
+                self._add_vertical(net, x, y, rail.y)
+                self.via1(x, rail.y, horizontal=True)
+                return True
+        return False
+
+    def _rail_points(self, net):
+        """Points along each rail where a strap can come down, its ends first, out of the way of the rest."""
+        for rail in self.rails[net]:
+            steps = int((rail.x2 - rail.x1 - 0.4) / 0.21)
+            xs = [snap(rail.x1 + 0.2 + step * 0.21) for step in range(steps + 1)]
+            yield rail, sorted(xs, key=lambda x: min(x - rail.x1, rail.x2 - x))
+
+    def _plan(self, net, y, pins, rails):
+        """Verticals and the track span for a net on a track at y, or None where something is in the way."""
+        verticals = []
+        for x, pin_y in pins:
+            if not self._vertical_free(net, x, pin_y, y):
+                return None
+            verticals.append((x, pin_y))
+        for rail, xs in rails:
+            for x in xs:
+                if self._vertical_free(net, x, rail.y, y):
+                    verticals.append((x, rail.y))
+                    break
+            else:
+                return None
+        xs = [x for x, _ in verticals]
+        if not self._track_free(net, y, min(xs), max(xs)):
+            return None
+        return verticals
+
+    def route(self, levels):
+        """Route every net; levels are the heights a track may take."""
+        leftover = {}
+        for net, pins in self.pins.items():
+            pins = sorted(set(pins))
+            if self.rails.get(net):
+                pins = [pin for pin in pins if not self._rail_drop(net, *pin)]
+            leftover[net] = pins
+        # supply straps first, while the rails' ends are still free
+        order = sorted(leftover, key=lambda net: (not self.rails.get(net), -len(leftover[net]), net))
+        for net in order:
+            pins = leftover[net]
+            rails = list(self._rail_points(net)) if len(self.rails.get(net, [])) > 1 or (pins and self.rails.get(net)) else []
+            if len(pins) + len(rails) < 2:
+                for x, y in pins:
+                    self._add_vertical(net, x, y, y)
+                continue
+            if not rails and len({x for x, _ in pins}) == 1:
+                x = pins[0][0]
+                ys = [y for _, y in pins]
+                if not self._vertical_free(net, x, min(ys), max(ys)):
+                    raise RouteError(f"net {net}: its one vertical is blocked at x = {x}")
+                self._add_vertical(net, x, min(ys), max(ys))
+                continue
+            centre = sum(y for _, y in pins) / len(pins) if pins else sum(r.y for r, _ in rails) / len(rails)
+            for y in sorted(levels, key=lambda level: abs(level - centre)):
+                plan = self._plan(net, y, pins, rails)
+                if plan is not None:
+                    break
+            else:
+                raise RouteError(f"net {net}: no free track for {len(pins)} pins and {len(rails)} rails")
+            for x, pin_y in plan:
+                self._add_vertical(net, x, pin_y, y)
+                self.square("via2", x, y, VIA2)
+            for x, pin_y in plan[len(pins):]:
+                self.via1(x, pin_y, horizontal=True)
+            xs = [x for x, _ in plan]
+            self._add_track(net, y, min(xs), max(xs))
+
+    def label(self, net, x=None, y=None):
+        """Label a port on its own metal: its track, else its rail, else its first pin."""
+        tracks = [track for track in self.tracks if track.net == net]
+        if tracks:
+            track = tracks[0]
+            self.text("met3.label", net, (track.x1 + track.x2) / 2, track.y)
+        elif self.rails.get(net):
+            rail = self.rails[net][0]
+            self.text("met1.label", net, (rail.x1 + rail.x2) / 2, rail.y)
+        elif self.pins.get(net):
+            x, y = self.pins[net][0]
+            self.text("met1.label", net, x, y)
+        else:
+            raise RouteError(f"port {net} has no metal to label")

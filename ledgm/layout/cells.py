@@ -1,0 +1,350 @@
+"""Floorplans of rgd_bank, inpair_n and inpair_p."""
+
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import circuits
+from . import devices
+from .canvas import Canvas
+from .tech import NWELL_OVER_TAP, TAP_WIDTH, snap
+
+ROW_GAP = 1.6         # last strip of one device to the first of the next
+TAP_CLEARANCE = 0.8   # diffusion edge to a tap strip
+ARRAY_CLEARANCE = 5.0 # rows to the resistor array, a routing channel
+PIN_CLEARANCE = 0.46  # a row pin to an array vertical
+TRACK_STEP = 0.35
+
+
+@dataclass
+class BankNets:
+    prefix: str       # internal nets of this bank
+    top: str
+    bottom: str
+    code: str         # bit k is the net f"{code}{k}"
+
+
+def device_specs(sizes):
+    bank, n, p = sizes.bank, sizes.inpair_n, sizes.inpair_p
+    return [
+        devices.resistor("rgd_unit", bank.resistor, bank.unit_length),
+        devices.mos("rgd_inv_n", "n", bank.inverter_n.w, bank.inverter_n.l, 1),
+        devices.mos("rgd_inv_p", "p", bank.inverter_p.w, bank.inverter_p.l, 1),
+        devices.mos("rgd_sw_n", "n", bank.switch_n.w, bank.switch_n.l, 1),
+        devices.mos("rgd_sw_p", "p", bank.switch_p.w, bank.switch_p.l, 1),
+        devices.mos("pair_n_unit", "n", n.finger_w, n.l, n.fingers),
+        devices.mos("pair_p_unit", "p", p.finger_w, p.l, p.fingers),
+    ]
+
+
+def _span(device):
+    """Strip-relative extent of a transistor: (left, right, top) with the first strip at 0 and the diffusion at 0."""
+    first = device.strips[0].center().x
+    last = device.strips[-1].center().x
+    return device.bbox.left - first, last - first, device.bbox.top - device.diff.bottom
+
+
+def _fill(canvas, layer, boxes, margin=0.0):
+    box = boxes[0]
+    for other in boxes[1:]:
+        box += other
+    canvas.box(layer, box.left - margin, box.bottom - margin, box.right + margin, box.top + margin)
+
+
+def _layer_boxes(canvas, cell_name, layer, trans_list):
+    from .tech import LAYERS
+    layout = canvas.layout
+    index = layout.find_layer(*LAYERS[layer])
+    boxes = []
+    if index is None:
+        return boxes
+    cell = layout.cell(cell_name)
+    local = db.Region(cell.begin_shapes_rec(index)).bbox().to_dtype(layout.dbu)
+    if local.empty():
+        return boxes
+    return [trans * local for trans in trans_list]
+
+
+class Floorplan:
+    def __init__(self, layout, name, sizes, parts):
+        self.canvas = Canvas(layout, name)
+        self.sizes = sizes
+        self.parts = parts
+        self.placed = {}   # device name -> list of transforms
+        self.no_tracks = []  # bands where no track may run
+
+    def _mos(self, name, x, y, source, drain, gate, gate_side="left"):
+        device = self.parts[name]
+        box = self.canvas.mos(device, x, y, source, drain, gate, gate_side)
+        trans = db.DTrans(db.DVector(snap(x - device.strips[0].center().x), snap(y - device.diff.bottom)))
+        self.placed.setdefault(name, []).append(trans)
+        return box
+
+    # switch rows
+    def switch_rows(self, banks, x0, y0, keep_clear=()):
+        """Inverters and transmission gates of every bit, NMOS above PMOS; returns the rows' box.
+        No pin of a row lands within a wire's pitch of an x in keep_clear, where the array's verticals come down."""
+        bank = self.sizes.bank
+        inv_n, inv_p = self.parts["rgd_inv_n"], self.parts["rgd_inv_p"]
+        sw_n, sw_p = self.parts["rgd_sw_n"], self.parts["rgd_sw_p"]
+        columns = []
+        for k in range(bank.bits):
+            for nets in banks:
+                low = f"{nets.prefix}N{k}"
+                high = nets.top if k == bank.bits - 1 else f"{nets.prefix}N{k + 1}"
+                bn, bb, code = f"{nets.prefix}BN{k}", f"{nets.prefix}BB{k}", f"{nets.code}{k}"
+                columns += [
+                    (("rgd_inv_n", "VSS", bn, code, "left"), ("rgd_inv_p", "VDD", bn, code, "left")),
+                    (("rgd_inv_n", "VSS", bb, bn, "left"), ("rgd_inv_p", "VDD", bb, bn, "left")),
+                    (("rgd_sw_n", low, high, bn, "left"), ("rgd_sw_p", low, high, bb, "right")),
+                ]
+        # PMOS row at the bottom with its n-tap below it, then the p-tap and the NMOS row
+        p_top = max(_span(inv_p)[2], _span(sw_p)[2])
+        n_top = max(_span(inv_n)[2], _span(sw_n)[2])
+        vdd_y = y0 + TAP_WIDTH / 2
+        p_y = vdd_y + TAP_WIDTH / 2 + TAP_CLEARANCE
+        well_top = p_y + p_top + 0.5
+        vss_y = well_top + 1.2 + TAP_WIDTH / 2
+        n_y = vss_y + TAP_WIDTH / 2 + TAP_CLEARANCE
+        x = x0 + 1.0
+        boxes = []
+        for n_part, p_part in columns:
+            offsets = []
+            for name, _, _, _, side in (n_part, p_part):
+                part = self.parts[name]
+                last = _span(part)[1]
+                offsets += [strip.center().x - part.strips[0].center().x for strip in part.strips]
+                offsets.append(-0.6 if side == "left" else last + 0.6)
+            while any(abs(x + offset - clear) < PIN_CLEARANCE for offset in offsets for clear in keep_clear):
+                x = snap(x + 0.05)
+            for (name, source, drain, gate, side), y in ((n_part, n_y), (p_part, p_y)):
+                boxes.append(self._mos(name, x, y, source, drain, gate, side))
+            width = max(_span(self.parts[n_part[0]])[1], _span(self.parts[p_part[0]])[1])
+            # a gate via on the right needs the next device's gate via kept clear
+            x += width + ROW_GAP + (0.8 if "right" in (n_part[4], p_part[4]) else 0.0)
+        right = x - ROW_GAP + 1.0
+        self.canvas.tap_rail("VDD", "n", x0, right, vdd_y)
+        self.canvas.tap_rail("VSS", "p", x0, right, vss_y)
+        self.canvas.box("nwell", x0 - NWELL_OVER_TAP, y0 - NWELL_OVER_TAP, right + NWELL_OVER_TAP, well_top)
+        # implants over each row as one piece, so no two devices' implants sit closer than their spacing
+        for layer in ("nsdm", "hvntm"):
+            found = _layer_boxes(self.canvas, "rgd_inv_n", layer, self.placed["rgd_inv_n"])
+            found += _layer_boxes(self.canvas, "rgd_sw_n", layer, self.placed["rgd_sw_n"])
+            if found:
+                _fill(self.canvas, layer, found)
+        found = _layer_boxes(self.canvas, "rgd_inv_p", "psdm", self.placed["rgd_inv_p"])
+        found += _layer_boxes(self.canvas, "rgd_sw_p", "psdm", self.placed["rgd_sw_p"])
+        _fill(self.canvas, "psdm", found)
+        top = max(box.top for box in boxes)
+        return db.DBox(x0 - NWELL_OVER_TAP, y0 - NWELL_OVER_TAP, right + NWELL_OVER_TAP, top)
+
+    # resistor array
+    def pitch(self):
+        unit = self.parts["rgd_unit"]
+        return snap(max(self.sizes.bank.width + 0.48, unit.heads[0].width() + 0.58))
+
+    def array_pins(self, blocks, x0):
+        """x of every vertical that leaves the array: block ends at the bottom, and the gaps that top
+        heads drop through."""
+        unit = self.parts["rgd_unit"]
+        pitch = self.pitch()
+        centre = x0 - unit.bbox.left
+        strips = sum(count for _, _, count in blocks)
+        xs = [centre, centre + (strips + 1) * pitch]
+        centre += pitch
+        used_gaps, index = set(), 0
+        for _, _, count in blocks:
+            xs.append(centre + index * pitch)
+            last = index + count - 1
+            if count % 2 == 0:
+                xs.append(centre + last * pitch)
+            else:
+                side = -1 if (last - 1, last) not in used_gaps else 1
+                used_gaps.add((last - 1, last) if side < 0 else (last, last + 1))
+                xs.append(centre + last * pitch + side * pitch / 2)
+            index += count
+        return xs
+
+    def array(self, banks, blocks, x0, y0):
+        """Unit strips in the order of blocks, each block a serpentine from its bottom head."""
+        unit = self.parts["rgd_unit"]
+        width = unit.bbox.width()
+        pitch = self.pitch()
+        chains = [self._chain(nets) for nets in banks]
+        strips = []
+        for bank_index, start, count in blocks:
+            strips += [(bank_index, start + j, j, count) for j in range(count)]
+        # a dummy strip at each end, shorted by met1 along its length and tied to VSS
+        for index in (0, len(strips) + 1):
+            bottom, top = self.canvas.resistor(unit, x0 + index * pitch, y0)
+            self.canvas.box("met1", bottom.left, bottom.bottom, top.right, top.top)
+            self._head_pin("VSS", bottom, index, pitch, set(), at_top=False)
+        heads = []
+        for index, _ in enumerate(strips):
+            heads.append(self.canvas.resistor(unit, x0 + (index + 1) * pitch, y0))
+        used_gaps = set()
+        for index, (bank_index, link, j, count) in enumerate(strips):
+            chain = chains[bank_index]
+            bottom, top = heads[index]
+            exit_top = j % 2 == 0
+            if j == 0:
+                self._head_pin(chain[link], bottom, index, pitch, used_gaps, at_top=False)
+            if j == count - 1:
+                head = top if exit_top else bottom
+                self._head_pin(chain[link + 1], head, index, pitch, used_gaps, at_top=exit_top)
+            else:
+                # jumper to the next strip of the block, on the side this strip leaves by
+                this = top if exit_top else bottom
+                other = heads[index + 1][1 if exit_top else 0]
+                self.canvas.box("met1", this.left, this.bottom, other.right, other.top)
+        # one implant and one rpm over the whole array
+        trans = [db.DTrans(db.DVector(snap(x0 + i * pitch - unit.bbox.left), snap(y0 - unit.bbox.bottom)))
+                 for i in range(len(strips) + 2)]
+        for layer in ("psdm", "rpm"):
+            found = _layer_boxes(self.canvas, "rgd_unit", layer, trans)
+            if found:
+                _fill(self.canvas, layer, found)
+        return db.DBox(x0, y0, x0 + (len(strips) + 1) * pitch + width, y0 + unit.bbox.height())
+
+    def _chain(self, nets):
+        chain = circuits.bank_nodes(self.sizes.bank)
+        names = {"TOP": nets.top, "BOT": nets.bottom}
+        return [names.get(net, nets.prefix + net) for net in chain]
+
+    def _head_pin(self, net, head, index, pitch, used_gaps, at_top):
+        centre = head.center()
+        if not at_top:
+            self.canvas.via1(centre.x, centre.y)
+            self.canvas.pins[net].append((snap(centre.x), snap(centre.y)))
+            return
+        # a top head drops through the gap beside its strip, clear of the bottom heads' verticals
+        side = -1 if (index - 1, index) not in used_gaps else 1
+        used_gaps.add((index - 1, index) if side < 0 else (index, index + 1))
+        x = snap(centre.x + side * pitch / 2)
+        self.canvas.box("met1", min(x, centre.x), head.top - 0.5, max(x, centre.x), head.top - 0.24)
+        y = snap(head.top - 0.37)
+        self.canvas.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+        self.canvas.square("via", x, y, 0.15)
+        self.canvas.pins[net].append((x, y))
+
+    def blocks(self, count):
+        """Block order: R0 then segment k of each bank in turn, alternating which bank leads."""
+        bank = self.sizes.bank
+        starts = [0, bank.r0_units]
+        sizes = [bank.r0_units]
+        for k in range(bank.bits):
+            sizes.append(2 ** k)
+            starts.append(starts[-1] + 2 ** k)
+        order = []
+        for block in range(bank.bits + 1):
+            banks = list(range(count)) if block % 2 == 0 else list(reversed(range(count)))
+            order += [(b, starts[block], sizes[block]) for b in banks]
+        return order
+
+    def pair(self, kind, centre, y0, nets):
+        """Dummy, A, B, B, A, dummy inside a guard ring centred on x = centre; nets maps A and B to
+        (source, drain, gate)."""
+        device = self.parts[f"pair_{kind}_unit"]
+        pairs = self.sizes.inpair_n if kind == "n" else self.sizes.inpair_p
+        left, right, top = _span(device)
+        supply = "VSS" if kind == "n" else "VDD"
+        pattern = ["dummy"] + ["A", "B", "B", "A"] * (pairs.units // 2) + ["dummy"]
+        margin = 1.2
+        width = (len(pattern) - 1) * (right + ROW_GAP) + right - left + 0.8 + 2 * margin
+        x0 = snap(centre - width / 2 - TAP_WIDTH)
+        inner_x = x0 + TAP_WIDTH
+        inner_y = y0 + TAP_WIDTH
+        x = inner_x + margin + 0.8 - left
+        y = inner_y + margin
+        boxes = []
+        for role in pattern:
+            source, drain, gate = (supply, supply, supply) if role == "dummy" else nets[role]
+            boxes.append(self._mos(f"pair_{kind}_unit", x, y, source, drain, gate))
+            x += right + ROW_GAP
+        inner_right = max(box.right for box in boxes) + margin
+        inner_top = max(box.top for box in boxes) + margin
+        ring = self.canvas.ring(supply, "p" if kind == "n" else "n", inner_x, inner_y, inner_right, inner_top)
+        found = []
+        for layer in (("nsdm", "hvntm") if kind == "n" else ("psdm",)):
+            found = _layer_boxes(self.canvas, f"pair_{kind}_unit", layer, self.placed[f"pair_{kind}_unit"])
+            if found:
+                _fill(self.canvas, layer, found)
+        if kind == "p":
+            self.canvas.box("nwell", ring.left - NWELL_OVER_TAP, ring.bottom - NWELL_OVER_TAP,
+                            ring.right + NWELL_OVER_TAP, ring.top + NWELL_OVER_TAP)
+            return ring.enlarged(db.DVector(NWELL_OVER_TAP, NWELL_OVER_TAP))
+        return ring
+
+    def finish(self, ports, hvi_boxes):
+        for box in hvi_boxes:
+            self.canvas.box("hvi", box.left, box.bottom, box.right, box.top)
+        bbox = self.canvas.bbox()
+        levels = []
+        y = snap(bbox.bottom - 4.0)
+        while y < bbox.top + 4.0:
+            if not any(low < y < high for low, high in self.no_tracks):
+                levels.append(y)
+            y = snap(y + TRACK_STEP)
+        self.canvas.route(levels)
+        for port in ports:
+            self.canvas.label(port)
+
+
+def draw_bank_region(plan, banks, x0, y0):
+    blocks = plan.blocks(len(banks))
+    array_x = x0 + 0.5
+    rows = plan.switch_rows(banks, x0, y0, plan.array_pins(blocks, array_x))
+    array = plan.array(banks, blocks, array_x, rows.top + ARRAY_CLEARANCE)
+    plan.no_tracks.append((array.bottom + 0.2, array.top - 0.2))
+    return rows, array
+
+
+def rgd_bank(layout, sizes, parts):
+    plan = Floorplan(layout, "rgd_bank", sizes, parts)
+    nets = BankNets("", "TOP", "BOT", "B")
+    rows, array = draw_bank_region(plan, [nets], 0.0, 0.0)
+    plan.finish(circuits.rgd_bank(sizes.bank).port_names, [rows.enlarged(db.DVector(0.5, 0.3))])
+    return plan.canvas
+
+
+def inpair(layout, sizes, parts, kind):
+    cell = circuits.inpair(sizes, kind)
+    plan = Floorplan(layout, cell.name, sizes, parts)
+    first, second = (1, 2) if kind == "n" else (3, 4)
+    codes = ("RGD1_", "RGD2_") if kind == "n" else ("RGD2_", "RGD1_")
+    banks = [BankNets(f"X{first}_", f"S{first}", "TAIL", codes[0]),
+             BankNets(f"X{second}_", f"S{second}", "TAIL", codes[1])]
+    rows, array = draw_bank_region(plan, banks, 0.0, 0.0)
+    nets = {"A": (f"S{first}", f"D{first}", "INP"), "B": (f"S{second}", f"D{second}", "INN")}
+    ring = plan.pair(kind, array.center().x, array.top + 2.5, nets)
+    plan.finish(cell.port_names, [rows.enlarged(db.DVector(0.5, 0.3)), ring.enlarged(db.DVector(0.5, 0.5))])
+    return plan.canvas
+
+
+def build(sizes, kit, out_dir):
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    library = devices.generate(kit, device_specs(sizes), out_dir / "devices.gds")
+    written = {}
+    for name in ("rgd_bank", "inpair_n", "inpair_p"):
+        layout = db.Layout()
+        layout.read(str(library))
+        parts = {cell.name: devices.terminals(layout, cell.name) for cell in layout.each_cell()
+                 if cell.name != "devices"}
+        layout.delete_cell(layout.cell("devices").cell_index())
+        if name == "rgd_bank":
+            canvas = rgd_bank(layout, sizes, parts)
+        else:
+            canvas = inpair(layout, sizes, parts, name[-1])
+        # only the devices this cell uses stay in its file
+        keep = {canvas.cell.cell_index()} | set(canvas.cell.called_cells())
+        for cell in list(layout.each_cell()):
+            if cell.cell_index() not in keep:
+                layout.delete_cell(cell.cell_index())
+        path = out_dir / f"{name}.gds"
+        temporary = path.with_name(f".{name}.part.gds")
+        layout.write(str(temporary))
+        temporary.replace(path)
+        written[name] = path
+    return written

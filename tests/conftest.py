@@ -1,0 +1,44 @@
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from ledgm import kit, sizes
+
+ROOT = Path(__file__).resolve().parent.parent
+START = ROOT / "tests" / "cases" / "buf32_start.json"
+
+
+@pytest.fixture(scope="session")
+def sky130():
+    return kit.Kit("sky130")
+
+
+@pytest.fixture(scope="session")
+def start():
+    return sizes.load(START)
+
+
+@pytest.fixture(scope="session")
+def built_cells(sky130, start):
+    """The cells' GDS and netlists under build/cells, drawn now where they are missing."""
+    cells = ROOT / "build" / "cells"
+    wanted = [cells / f"{name}.{suffix}" for name in ("rgd_bank", "inpair_n", "inpair_p") for suffix in ("gds", "spice")]
+    if not all(path.is_file() for path in wanted):
+        from ledgm import schematic
+        from ledgm.layout import cells as layout
+        schematic.build(start, sky130, cells)
+        layout.build(start, sky130, cells)
+    return cells
+
+
+@pytest.fixture(scope="session")
+def extracted(built_cells):
+    """build/extracted/rgd_bank.spice from signoff extract, renewed where the layout is newer."""
+    netlist = ROOT / "build" / "extracted" / "rgd_bank.spice"
+    gds = built_cells / "rgd_bank.gds"
+    if not netlist.is_file() or netlist.stat().st_mtime < gds.stat().st_mtime:
+        subprocess.run(["signoff", "extract", "signoff/buf32.toml", "rgd_bank"], cwd=ROOT, check=True,
+                       env=dict(os.environ))
+    return netlist
