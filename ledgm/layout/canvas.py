@@ -15,8 +15,14 @@ from .tech import (CONTACT, CONTACT_PITCH, IMPLANT_OVER_TAP, LAYERS, MET2_END, M
                    VIA_PAD_SHORT, snap)
 
 
+# longest vertical from a pin straight onto a rail; farther pins go by a track
+RAIL_REACH = 12.0
+
+
 class RouteError(Exception):
-    pass
+    def __init__(self, message, net=None):
+        super().__init__(message)
+        self.net = net
 
 
 @dataclass
@@ -55,6 +61,7 @@ class Canvas:
         self.rails = defaultdict(list)
         self.verticals = []
         self.tracks = []
+        self.placements = defaultdict(list)  # device cell -> transformations of its instances
 
     # drawing
     def box(self, layer, x1, y1, x2, y2):
@@ -90,6 +97,7 @@ class Canvas:
         base = device.diff.bottom if device.diff else device.bbox.bottom
         trans = db.DTrans(db.DVector(snap(x - reference), snap(y - base)))
         self.cell.insert(db.DCellInstArray(self.layout.cell(device.name).cell_index(), trans))
+        self.placements[device.name].append(trans)
         return trans
 
     def mos(self, device, x, y, source, drain, gate, gate_side="left"):
@@ -197,7 +205,7 @@ class Canvas:
     def _add_vertical(self, net, x, y1, y2):
         y1, y2 = sorted((y1, y2))
         self.verticals.append(Vertical(net, x, y1, y2))
-        self.box("met2", x - MET2_WIDTH / 2, y1 - MET2_END, x + MET2_WIDTH / 2, y2 + MET2_END)
+        self._drawing.append(("met2", x - MET2_WIDTH / 2, y1 - MET2_END, x + MET2_WIDTH / 2, y2 + MET2_END))
 
     def _add_track(self, net, y, x1, x2):
         x1, x2 = sorted((x1, x2))
@@ -205,14 +213,19 @@ class Canvas:
             middle = (x1 + x2) / 2
             x1, x2 = middle - MET3_MIN_LENGTH / 2, middle + MET3_MIN_LENGTH / 2
         self.tracks.append(Track(net, y, x1, x2))
-        self.box("met3", x1 - MET3_END, y - MET3_WIDTH / 2, x2 + MET3_END, y + MET3_WIDTH / 2)
+        self._drawing.append(("met3", x1 - MET3_END, y - MET3_WIDTH / 2, x2 + MET3_END, y + MET3_WIDTH / 2))
+
+    def _add_via(self, layer, x, y):
+        self._drawing.append((layer, x, y))
 
     def _rail_drop(self, net, x, y):
-        """Join a pin straight up or down to a rail of its net, the nearest first."""
+        """Join a pin straight up or down to a nearby rail of its net, the nearest first."""
         for rail in sorted(self.rails[net], key=lambda rail: abs(rail.y - y)):
+            if abs(rail.y - y) > RAIL_REACH:
+                break
             if rail.x1 + 0.2 <= x <= rail.x2 - 0.2 and self._vertical_free(net, x, y, rail.y):
                 self._add_vertical(net, x, y, rail.y)
-                self.via1(x, rail.y, horizontal=True)
+                self._add_via("via1", x, rail.y)
                 return True
         return False
 
@@ -242,46 +255,79 @@ class Canvas:
             return None
         return verticals
 
-    def route(self, levels):
-        """Route every net; levels are the heights a track may take."""
-        leftover = {}
-        for net, pins in self.pins.items():
-            pins = sorted(set(pins))
-            if self.rails.get(net):
-                pins = [pin for pin in pins if not self._rail_drop(net, *pin)]
-            leftover[net] = pins
-        # supply straps first, while the rails' ends are still free
-        order = sorted(leftover, key=lambda net: (not self.rails.get(net), -len(leftover[net]), net))
-        for net in order:
-            pins = leftover[net]
-            rails = list(self._rail_points(net)) if len(self.rails.get(net, [])) > 1 or (pins and self.rails.get(net)) else []
-            if len(pins) + len(rails) < 2:
-                for x, y in pins:
-                    self._add_vertical(net, x, y, y)
-                continue
-            if not rails and len({x for x, _ in pins}) == 1:
-                x = pins[0][0]
-                ys = [y for _, y in pins]
-                if not self._vertical_free(net, x, min(ys), max(ys)):
-                    raise RouteError(f"net {net}: its one vertical is blocked at x = {x}")
-                self._add_vertical(net, x, min(ys), max(ys))
-                continue
-            centre = sum(y for _, y in pins) / len(pins) if pins else sum(r.y for r, _ in rails) / len(rails)
-            for y in sorted(levels, key=lambda level: abs(level - centre)):
-                plan = self._plan(net, y, pins, rails)
-                if plan is not None:
-                    break
-            else:
-                raise RouteError(f"net {net}: no free track for {len(pins)} pins and {len(rails)} rails")
-            for x, pin_y in plan:
-                self._add_vertical(net, x, pin_y, y)
-                self.square("via2", x, y, VIA2)
-            for x, pin_y in plan[len(pins):]:
-                self.via1(x, pin_y, horizontal=True)
-            xs = [x for x, _ in plan]
-            self._add_track(net, y, min(xs), max(xs))
+    def _route_net(self, net, pins, levels):
+        rails = list(self._rail_points(net)) if len(self.rails.get(net, [])) > 1 or (pins and self.rails.get(net)) else []
+        if len(pins) + len(rails) < 2:
+            for x, y in pins:
+                self._add_vertical(net, x, y, y)
+            return
+        if not rails and len({x for x, _ in pins}) == 1:
+            x = pins[0][0]
+            ys = [y for _, y in pins]
+            if not self._vertical_free(net, x, min(ys), max(ys)):
+                raise RouteError(f"net {net}: its one vertical is blocked at x = {x}", net)
+            self._add_vertical(net, x, min(ys), max(ys))
+            return
+        centre = sum(y for _, y in pins) / len(pins) if pins else sum(r.y for r, _ in rails) / len(rails)
+        for y in sorted(levels, key=lambda level: abs(level - centre)):
+            plan = self._plan(net, y, pins, rails)
+            if plan is not None:
+                break
+        else:
+            raise RouteError(f"net {net}: no free track for {len(pins)} pins and {len(rails)} rails", net)
+        for x, pin_y in plan:
+            self._add_vertical(net, x, pin_y, y)
+            self._add_via("via2", x, y)
+        for x, pin_y in plan[len(pins):]:
+            self._add_via("via1", x, pin_y)
+        xs = [x for x, _ in plan]
+        self._add_track(net, y, min(xs), max(xs))
 
-    def label(self, net, x=None, y=None):
+    def route(self, levels, attempts=30):
+        """Route every net; levels are the heights a track may take. A net that finds no way is routed
+        first in the next attempt, up to the given number of attempts."""
+        first = []
+        for _ in range(attempts):
+            self.verticals, self.tracks, self._drawing = [], [], []
+            try:
+                self._route_all(levels, first)
+            except RouteError as error:
+                net = error.net
+                if net in first:
+                    first.remove(net)
+                first.insert(0, net)
+                failure = error
+                continue
+            for item in self._drawing:
+                if item[0] in ("met2", "met3"):
+                    self.box(*item)
+                elif item[0] == "via1":
+                    self.via1(item[1], item[2], horizontal=True)
+                else:
+                    self.square("via2", item[1], item[2], VIA2)
+            return
+        raise RouteError(f"{failure} (after {attempts} attempts)", failure.net)
+
+    def _route_all(self, levels, first):
+        leftover = {}
+        for net in first:
+            leftover[net] = self._drop(net)
+        for net in sorted(set(self.pins) | set(self.rails)):
+            if net not in leftover:
+                leftover[net] = self._drop(net)
+        # nets that failed before go first, then supply straps while the rails' ends are still free
+        order = sorted(leftover, key=lambda net: (first.index(net) if net in first else len(first),
+                                                  not self.rails.get(net), -len(leftover[net]), net))
+        for net in order:
+            self._route_net(net, leftover[net], levels)
+
+    def _drop(self, net):
+        pins = sorted(set(self.pins[net]))
+        if self.rails.get(net):
+            pins = [pin for pin in pins if not self._rail_drop(net, *pin)]
+        return pins
+
+    def label(self, net):
         """Label a port on its own metal: its track, else its rail, else its first pin."""
         tracks = [track for track in self.tracks if track.net == net]
         if tracks:

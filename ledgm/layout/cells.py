@@ -8,7 +8,7 @@ import klayout.db as db
 from .. import circuits
 from . import devices
 from .canvas import Canvas
-from .tech import NWELL_OVER_TAP, TAP_WIDTH, snap
+from .tech import LAYERS, NWELL_OVER_TAP, TAP_WIDTH, snap
 
 ROW_GAP = 1.6         # last strip of one device to the first of the next
 TAP_CLEARANCE = 0.8   # diffusion edge to a tap strip
@@ -53,7 +53,7 @@ def _fill(canvas, layer, boxes, margin=0.0):
 
 
 def _layer_boxes(canvas, cell_name, layer, trans_list):
-    from .tech import LAYERS
+    """Where the given placements put the bounding box of one layer of a device cell."""
     layout = canvas.layout
     index = layout.find_layer(*LAYERS[layer])
     boxes = []
@@ -71,23 +71,18 @@ class Floorplan:
         self.canvas = Canvas(layout, name)
         self.sizes = sizes
         self.parts = parts
-        self.placed = {}   # device name -> list of transforms
+        self.placed = self.canvas.placements
         self.no_tracks = []  # bands where no track may run
 
     def _mos(self, name, x, y, source, drain, gate, gate_side="left"):
-        device = self.parts[name]
-        box = self.canvas.mos(device, x, y, source, drain, gate, gate_side)
-        trans = db.DTrans(db.DVector(snap(x - device.strips[0].center().x), snap(y - device.diff.bottom)))
-        self.placed.setdefault(name, []).append(trans)
-        return box
+        return self.canvas.mos(self.parts[name], x, y, source, drain, gate, gate_side)
 
     # switch rows
     def switch_rows(self, banks, x0, y0, keep_clear=()):
         """Inverters and transmission gates of every bit, NMOS above PMOS; returns the rows' box.
         No pin of a row lands within a wire's pitch of an x in keep_clear, where the array's verticals come down."""
         bank = self.sizes.bank
-        inv_n, inv_p = self.parts["rgd_inv_n"], self.parts["rgd_inv_p"]
-        sw_n, sw_p = self.parts["rgd_sw_n"], self.parts["rgd_sw_p"]
+        inv_p, sw_p = self.parts["rgd_inv_p"], self.parts["rgd_sw_p"]
         columns = []
         for k in range(bank.bits):
             for nets in banks:
@@ -101,7 +96,6 @@ class Floorplan:
                 ]
         # PMOS row at the bottom with its n-tap below it, then the p-tap and the NMOS row
         p_top = max(_span(inv_p)[2], _span(sw_p)[2])
-        n_top = max(_span(inv_n)[2], _span(sw_n)[2])
         vdd_y = y0 + TAP_WIDTH / 2
         p_y = vdd_y + TAP_WIDTH / 2 + TAP_CLEARANCE
         well_top = p_y + p_top + 0.5
@@ -199,10 +193,8 @@ class Floorplan:
                 other = heads[index + 1][1 if exit_top else 0]
                 self.canvas.box("met1", this.left, this.bottom, other.right, other.top)
         # one implant and one rpm over the whole array
-        trans = [db.DTrans(db.DVector(snap(x0 + i * pitch - unit.bbox.left), snap(y0 - unit.bbox.bottom)))
-                 for i in range(len(strips) + 2)]
         for layer in ("psdm", "rpm"):
-            found = _layer_boxes(self.canvas, "rgd_unit", layer, trans)
+            found = _layer_boxes(self.canvas, "rgd_unit", layer, self.placed["rgd_unit"])
             if found:
                 _fill(self.canvas, layer, found)
         return db.DBox(x0, y0, x0 + (len(strips) + 1) * pitch + width, y0 + unit.bbox.height())
@@ -265,7 +257,6 @@ class Floorplan:
         inner_right = max(box.right for box in boxes) + margin
         inner_top = max(box.top for box in boxes) + margin
         ring = self.canvas.ring(supply, "p" if kind == "n" else "n", inner_x, inner_y, inner_right, inner_top)
-        found = []
         for layer in (("nsdm", "hvntm") if kind == "n" else ("psdm",)):
             found = _layer_boxes(self.canvas, f"pair_{kind}_unit", layer, self.placed[f"pair_{kind}_unit"])
             if found:

@@ -1,0 +1,99 @@
+Design review findings
+======================
+
+The buffer plan was reviewed before any design work. This table holds each finding, the fix the
+plan took and what in this repository covers it today. A finding that nothing covers yet names
+the step of the plan that will.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The trim lever was sized as C_c x R_max, but a 4 V step is mostly slewing, so spread_ratio
+       came to 0.52 to 0.86 against its limit of 0.5.
+     - blocks spread_ratio and the fault rgd_switch_short
+     - A slew boost in each tail that flows through the bank; C_c 2 pF, R0 70 kOhm; a step model
+       with boost, throttling and drop-out in ledgm size.
+     - Nothing yet. The charge bench on the schematic at ff_cold, 4.75 V, before layout (plan,
+       Before layout), and the step model against a transistor transient (ledgm size).
+   * - R2
+     - The code-0 charging rate had no margin: 94.9 % at ss_hot and ss_cold, 4.75 V, against 95 %.
+     - blocks charge_rate
+     - The boost, and sizing at ss_hot and ss_cold with 4.75 V, cap-high and the code-0 switch
+       resistance.
+     - Nothing yet. The charge bench on the schematic at ss_hot and ss_cold, 4.75 V (plan, Before
+       layout). The code-0 switch resistance is measured today: R(0) is 74.8 kOhm against
+       69.8 kOhm of R0 alone (``make bank``, tt, BOT at 1.0 V, 1 uA), so the five closed gates add
+       about 5 kOhm.
+   * - R3
+     - Retuning for R1 and R2 pushed V_drop to 1.2 to 2.5 V, so at ss_cold, 4.75 V and code 31
+       neither pair works between 2.07 and 2.45 V.
+     - blocks dc_error and the offset rows
+     - The boost carries the slew, so the quiescent tails stay at 2 uA and V_drop near 0.5 V;
+       ledgm size rejects points whose ranges do not overlap.
+     - Partly. R(31) is 502 kOhm at tt (``make bank``), which gives V_drop = 0.50 V at 1 uA per
+       side. The dc bench on the schematic at ss_cold, 4.75 V, code 31 (plan, Before layout) and
+       the overlap check in ledgm size are not built yet.
+   * - R4
+     - At code 31 the folding sources' mismatch is multiplied by the whole bank, giving 3 sigma
+       offsets of 13 to 32 mV against 10 mV.
+     - blocks offset_*_code31
+     - The offset relation in ledgm size includes the term; R_max no larger than the lever needs,
+       folding current cut to 0.5 uA plus the pair current, large folding devices.
+     - Nothing yet. The 20-sample mismatch run on the schematic at code 31, 0.5 and 4.0 V, ss_hot
+       (plan, Before layout), then the mc bench.
+   * - R5
+     - gm_out / 20 pF about 2 Gm_mid / C_c could not hold within 30 uA with C_c = 1 pF; p2/wu came
+       to 0.8 to 1.1.
+     - blocks pm_20p, or iq
+     - C_c 2 pF, R0 setting Gm_mid, cascoded Miller in the relation.
+     - Nothing yet. The loop bench on the schematic at Vin 2.2 V, code 0, ff_cold and sf_hot (plan,
+       Before layout).
+   * - R6
+     - The CI budget counted bench CPU minutes only; a full signoff run is about 540 ngspice runs
+       per design, about 120 minutes on 2 cores.
+     - blocks the flow on 2 cores
+     - Budget by run count; time the full buf32 run, faults included, before buf40.
+     - Nothing yet. Today's signoff run has no bench and makes no ngspice run. The timed full run
+       comes with the issue that adds the benches' faults.
+   * - R7
+     - ``ledgm bench --corners tt,ss,ff,sf,fs`` names corners the lock does not define, and
+       signoff sim stops.
+     - blocks the flow
+     - A process name maps to every locked corner of that process; exact names pass through; an
+       unmatched name is an error.
+     - Nothing yet. ledgm bench, with a test of the user's command and of a made-up corner name.
+   * - R8
+     - A buf40 deck written from the 40-inch panel file prints no pm_220p and misnames the 300 pF
+       rate.
+     - blocks the flow for buf40
+     - Decks take load, time and R_Routing from the locked rows they serve; buf40 has charge and
+       charge40.
+     - Nothing yet. The buf40 signoff run.
+   * - R9
+     - With RGD1 on M1 and M3 one LSB of trim moves the two pairs' offsets in opposite directions,
+       nearly cancelling at 2.2 V.
+     - stretch only (offset_trimmed)
+     - Crossed banks: RGD1 on M1 and M4, RGD2 on M2 and M3; the offset search tries both signs.
+     - The crossing is in the cells: ``tests/test_schematic.py`` reads RGD2 on M3 and RGD1 on M4 in
+       the inpair_p netlist, and signoff's LVS matches the layout to it. The offset_trimmed figure
+       waits for the mc bench.
+   * - R10
+     - Four banks at 0.69 um and about 580 kOhm each take about 5800 um2 before heads, rings and
+       switches.
+     - stretch only (area)
+     - Recorded; a narrower bank only after the bank mismatch term is rechecked.
+     - Recorded by signoff's lvs figures: inpair_n 7098 um2 and inpair_p 7699 um2, each with two
+       banks and their switches, and rgd_bank 2892 um2 alone (``make``, signoff run of buf32). The
+       area row of buf32 is measured once the buffer is drawn.
+   * - R11
+     - rgd_switch_short is caught only if the shorted bit is set in the codes the search finds.
+     - the fault may catch nothing
+     - The MSB switch of one RGD1 bank is shorted.
+     - Nothing yet. The fault rgd_switch_short comes with the buffer's layout and the charge bench.

@@ -1,0 +1,65 @@
+import itertools
+
+import klayout.db as db
+import pytest
+
+from ledgm.layout import canvas
+from ledgm.layout.tech import MET2_END, MET2_SPACE, MET2_WIDTH, MET3_END, MET3_SPACE, MET3_WIDTH
+
+LEVELS = [round(-10 + 0.35 * step, 3) for step in range(60)]
+
+
+def make():
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return canvas.Canvas(layout, "t")
+
+
+def clear(a1, a2, b1, b2, space):
+    return a2 + space <= b1 + 1e-9 or b2 + space <= a1 + 1e-9
+
+
+def assert_spaced(board):
+    for a, b in itertools.combinations(board.verticals, 2):
+        if a.net == b.net and a.x == b.x:
+            continue
+        assert abs(a.x - b.x) >= MET2_WIDTH + MET2_SPACE - 1e-9 or clear(
+            a.y1 - MET2_END, a.y2 + MET2_END, b.y1 - MET2_END, b.y2 + MET2_END, MET2_SPACE), (a, b)
+    for a, b in itertools.combinations(board.tracks, 2):
+        if a.net == b.net and a.y == b.y:
+            continue
+        assert abs(a.y - b.y) >= MET3_WIDTH + MET3_SPACE - 1e-9 or clear(
+            a.x1 - MET3_END, a.x2 + MET3_END, b.x1 - MET3_END, b.x2 + MET3_END, MET3_SPACE), (a, b)
+
+
+def test_crossing_nets_take_separate_tracks():
+    board = make()
+    # A spans B's pins in x, pins on the same row
+    board.pins["A"] += [(0.0, 0.0), (10.0, 0.0)]
+    board.pins["B"] += [(3.0, 0.0), (6.0, 0.0)]
+    board.pins["C"] += [(1.5, 0.0), (8.0, 0.0)]
+    board.route(LEVELS)
+    assert_spaced(board)
+    assert len({track.y for track in board.tracks}) == 3
+
+
+def test_pin_drops_onto_nearby_rail_only():
+    board = make()
+    board.rails["VSS"].append(canvas.Rail("VSS", -1.0, 20.0, -2.0))
+    board.pins["VSS"] += [(2.0, 0.0), (4.0, 30.0)]
+    board.route(LEVELS + [round(30 + 0.35 * step, 3) for step in range(10)])
+    assert_spaced(board)
+    near = [v for v in board.verticals if v.x == 2.0]
+    assert near and near[0].y1 == -2.0 and near[0].y2 == 0.0
+    # the far pin goes by a track, which a strap joins to the rail
+    assert [track.net for track in board.tracks] == ["VSS"]
+    assert not any(v.x == 4.0 and v.y1 == -2.0 for v in board.verticals)
+
+
+def test_blocked_pins_fail():
+    board = make()
+    # two nets with pins 0.1 um apart at one height: their verticals can never be spaced
+    board.pins["A"] += [(0.0, 0.0), (5.0, 0.0)]
+    board.pins["B"] += [(0.1, 0.0), (7.0, 0.0)]
+    with pytest.raises(canvas.RouteError, match="attempts"):
+        board.route(LEVELS, attempts=3)

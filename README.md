@@ -1,0 +1,57 @@
+# ledgm
+
+ledgm sizes, draws and signs off the 5 V output buffer of a display source-driver channel on
+SKY130. The buffer is a rail-to-rail two-stage amplifier whose input pairs carry a digitally
+switched gm-degeneration bank (R_GD), after "An Active-Matrix OLED Driver CMOS IC With
+Compensation of Non-Uniform Routing-Line Resistances in Ultra-Thin Panel Bezel" (Sections II and
+III-A). A 5-bit code per channel slows the channels with short bezel routing so that every pixel
+charges at the rate of the channel with the longest line.
+
+Today the repository builds the cells that make this buffer what it is: the degeneration bank
+`rgd_bank` and the two common-centroid input pairs `inpair_n` and `inpair_p`, each pair with its
+two banks. The rest of the buffer, the benches and the sizing steps are open items in
+[signoff/pending](signoff/pending).
+
+## Two commands
+
+On a fresh clone, on a machine with the SKY130 kit under `$PDK_ROOT`:
+
+    make          # set up, draw the cells and sign them off
+    make test     # set up and run the tests
+
+`make` creates `.venv`, writes the xschem schematics and netlists, draws the layouts, runs
+`signoff run signoff/buf32.toml` and measures R(code) of the bank on its extracted netlist.
+
+## Tools the project needs
+
+| tool | used for |
+| --- | --- |
+| `signoff` | the project's sign-off: DRC, LVS, extraction, the specification, planted faults |
+| Magic | the kit's device generators, and extraction through `signoff extract` |
+| KLayout (Python module `klayout.db`) | placement, wiring, guard rings and labels |
+| xschem | schematics and their netlists, with the kit's `xschemrc` |
+| ngspice | R(code) of the bank, and later every bench |
+| Netgen | LVS, through `signoff` |
+
+Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
+that everything that failed stands in `signoff/pending` with its reason.
+
+## Commands
+
+| command | what it does |
+| --- | --- |
+| `ledgm schematic SIZES --out build/cells` | xschem schematics and symbols of the cells, netlisted with xschem |
+| `ledgm layout SIZES --out build/cells` | device GDS from Magic, then the cells placed and wired with klayout.db |
+| `ledgm bank build/extracted/rgd_bank.spice` | R(code) for all 32 codes at tt from the extracted netlist |
+| `ledgm signoff buf32` | `signoff run signoff/buf32.toml` |
+
+The sizes file holds the device sizes; `tests/cases/buf32_start.json` is the plan's start point
+until `ledgm size` exists. A missing, zero or negative size stops the command with the field's
+name, before anything is written. The same steps are a Python API (`ledgm.sizes.load`,
+`ledgm.schematic.build`, `ledgm.layout.cells.build`, `ledgm.bank.measure`).
+
+## Specification
+
+`signoff/buf32.limits.toml` and `signoff/buf40.limits.toml` are copies of the locked
+specification, made with `make lock` and never edited. `signoff/buf32.toml` names the cells, their
+layouts and schematics and the planted faults. Design notes are in `doc/`.
