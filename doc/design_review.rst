@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-The buffer plan was reviewed before any design work. This table holds each finding, the fix the
+These are the findings R1 to R11 of the design review of the buffer plan, each with the fix the
 plan took and what in this repository covers it today. A finding that nothing covers yet names
 the step of the plan that will.
 

@@ -1,8 +1,4 @@
-"""R(code) of the degeneration bank, measured on its extracted netlist with ngspice.
-
-One deck holds a copy of the bank for every code, each with its own test current into TOP and BOT
-held at a fixed voltage, so that a single operating point gives all of them.
-"""
+"""R(code) of the degeneration bank, measured on its extracted netlist with ngspice."""
 
 import math
 import re
@@ -26,7 +22,8 @@ def _subckt_ports(netlist, name):
 
 
 def deck(kit, netlist, corner="tt", vdd=5.0, vbot=1.0, current=1e-6, bits=5):
-    """The ngspice deck: one bank per code, VDD at vdd, BOT at vbot, current pushed into TOP."""
+    """The ngspice deck. It holds a copy of the bank for every code, each with BOT at vbot and its own
+    test current pushed into TOP, so that one operating point gives them all."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise BankError(f"{netlist}: no extracted netlist (run signoff extract first)")

@@ -1,9 +1,4 @@
-"""Placement, taps, rings and a two-layer router on top of klayout.db.
-
-Every connection is a met2 vertical from a terminal (via1 onto its met1) to a met3 track of its net
-(via2), so wires of different nets meet only where a vertical crosses a track, on different layers.
-A net with rails (tap strips, ring sides) drops each terminal onto a rail where it can.
-"""
+"""Placement, taps, guard rings and wiring of a cell, on klayout.db."""
 
 from collections import defaultdict
 from dataclasses import dataclass
@@ -134,7 +129,8 @@ class Canvas:
     # taps
     def _contacts(self, x1, x2, y):
         count = int((x2 - x1 - 2 * 0.2 - CONTACT) / CONTACT_PITCH) + 1
-        start = (x1 + x2) / 2 - (count - 1) * CONTACT_PITCH / 2
+        # snap the first contact only, so the pitch stays exact
+        start = snap((x1 + x2) / 2 - (count - 1) * CONTACT_PITCH / 2)
         for index in range(count):
             cx = start + index * CONTACT_PITCH
             self.square("licon", cx, y, CONTACT)
@@ -142,7 +138,7 @@ class Canvas:
 
     def _contacts_vertical(self, x, y1, y2):
         count = int((y2 - y1 - 2 * 0.2 - CONTACT) / CONTACT_PITCH) + 1
-        start = (y1 + y2) / 2 - (count - 1) * CONTACT_PITCH / 2
+        start = snap((y1 + y2) / 2 - (count - 1) * CONTACT_PITCH / 2)
         for index in range(count):
             cy = start + index * CONTACT_PITCH
             self.square("licon", x, cy, CONTACT)
@@ -284,8 +280,13 @@ class Canvas:
         self._add_track(net, y, min(xs), max(xs))
 
     def route(self, levels, attempts=30):
-        """Route every net; levels are the heights a track may take. A net that finds no way is routed
-        first in the next attempt, up to the given number of attempts."""
+        """Route every net; levels are the heights a track may take.
+
+        Each terminal gets a met2 vertical (via1 onto its met1) up or down to a met3 track of its net
+        (via2), so two nets meet only where a vertical crosses a track, on different layers. A supply
+        terminal drops onto a nearby rail of its net instead. A net that finds no way is routed first
+        in the next attempt, up to the given number of attempts.
+        """
         first = []
         for _ in range(attempts):
             self.verticals, self.tracks, self._drawing = [], [], []
