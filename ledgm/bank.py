@@ -2,12 +2,13 @@
 
 import math
 import re
-import subprocess
 import tempfile
 from pathlib import Path
 
-CORNERS = {"tt": ("tt", 27), "ss": ("ss", 27), "ff": ("ff", 27), "sf": ("sf", 27), "fs": ("fs", 27)}
-PORTS = ["TOP", "BOT", "B0", "B1", "B2", "B3", "B4", "VDD", "VSS"]
+from . import tools
+
+# corner -> section of the kit's model library and temperature; the resistors are at their nominal
+CORNERS = {"tt": ("tt", 27)}
 
 
 class BankError(Exception):
@@ -84,13 +85,7 @@ def measure(kit, netlist, corner="tt", vdd=5.0, vbot=1.0, current=1e-6, bits=5, 
         (folder / "bank.sp").write_text(text)
         # one thread for each ngspice run; the kit wants its compatibility mode
         (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-        try:
-            run = subprocess.run(["ngspice", "-b", "bank.sp"], cwd=folder, capture_output=True, text=True,
-                                 timeout=timeout)
-        except FileNotFoundError:
-            raise BankError("ngspice is not on PATH") from None
-        except subprocess.TimeoutExpired:
-            raise BankError(f"ngspice did not finish within {timeout} s") from None
+        run = tools.run(["ngspice", "-b", "bank.sp"], BankError, cwd=folder, timeout=timeout)
     errors = [line for line in (run.stdout + run.stderr).splitlines() if re.search(r"\berror\b", line, re.I)]
     if run.returncode or errors:
         raise BankError(f"ngspice failed (exit {run.returncode}): {'; '.join(errors[:3]) or run.stderr[-300:]}")

@@ -2,11 +2,10 @@
 
 import os
 import re
-import subprocess
 import tempfile
 from pathlib import Path
 
-from . import circuits
+from . import circuits, tools
 
 HEADER = "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}\n"
 PIN_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
@@ -112,10 +111,7 @@ def netlist(kit, schematic, out_dir):
         tcl = f"set top_subckt 1; set lvs_netlist 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :{out_dir}"
         command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(kit.xschemrc), "--tcl", tcl,
                    "-o", str(out_dir), "-N", target.name, str(schematic)]
-        try:
-            run = subprocess.run(command, env=env, capture_output=True, text=True, timeout=300)
-        except FileNotFoundError:
-            raise SchematicError("xschem is not on PATH") from None
+        run = tools.run(command, SchematicError, env=env)
     if run.returncode or not target.is_file():
         raise SchematicError(f"xschem failed on {schematic.name} (exit {run.returncode}): {run.stderr.strip()[-500:]}")
     text = target.read_text()

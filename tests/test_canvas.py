@@ -20,16 +20,13 @@ def clear(a1, a2, b1, b2, space):
 
 
 def assert_spaced(board):
-    for a, b in itertools.combinations(board.verticals, 2):
-        if a.net == b.net and a.x == b.x:
-            continue
-        assert abs(a.x - b.x) >= MET2_WIDTH + MET2_SPACE - 1e-9 or clear(
-            a.y1 - MET2_END, a.y2 + MET2_END, b.y1 - MET2_END, b.y2 + MET2_END, MET2_SPACE), (a, b)
-    for a, b in itertools.combinations(board.tracks, 2):
-        if a.net == b.net and a.y == b.y:
-            continue
-        assert abs(a.y - b.y) >= MET3_WIDTH + MET3_SPACE - 1e-9 or clear(
-            a.x1 - MET3_END, a.x2 + MET3_END, b.x1 - MET3_END, b.x2 + MET3_END, MET3_SPACE), (a, b)
+    for wires, width, space, end in ((board.verticals, MET2_WIDTH, MET2_SPACE, MET2_END),
+                                     (board.tracks, MET3_WIDTH, MET3_SPACE, MET3_END)):
+        for a, b in itertools.combinations(wires, 2):
+            if a.net == b.net and a.at == b.at:
+                continue
+            assert abs(a.at - b.at) >= width + space - 1e-9 or clear(
+                a.low - end, a.high + end, b.low - end, b.high + end, space), (a, b)
 
 
 def test_crossing_nets_take_separate_tracks():
@@ -40,7 +37,7 @@ def test_crossing_nets_take_separate_tracks():
     board.pins["C"] += [(1.5, 0.0), (8.0, 0.0)]
     board.route(LEVELS)
     assert_spaced(board)
-    assert len({track.y for track in board.tracks}) == 3
+    assert len({track.at for track in board.tracks}) == 3
 
 
 def test_pin_drops_onto_nearby_rail_only():
@@ -49,11 +46,11 @@ def test_pin_drops_onto_nearby_rail_only():
     board.pins["VSS"] += [(2.0, 0.0), (4.0, 30.0)]
     board.route(LEVELS + [round(30 + 0.35 * step, 3) for step in range(10)])
     assert_spaced(board)
-    near = [v for v in board.verticals if v.x == 2.0]
-    assert near and near[0].y1 == -2.0 and near[0].y2 == 0.0
+    near = [v for v in board.verticals if v.at == 2.0]
+    assert near and near[0].low == -2.0 and near[0].high == 0.0
     # the far pin goes by a track, which a strap joins to the rail
     assert [track.net for track in board.tracks] == ["VSS"]
-    assert not any(v.x == 4.0 and v.y1 == -2.0 for v in board.verticals)
+    assert not any(v.at == 4.0 and v.low == -2.0 for v in board.verticals)
 
 
 def test_blocked_pins_fail():

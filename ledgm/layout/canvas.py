@@ -29,23 +29,24 @@ class Rail:
 
 
 @dataclass
-class Vertical:
+class Wire:
+    """A met2 vertical (at is its x) or a met3 track (at is its y), from low to high along it."""
     net: str
-    x: float
-    y1: float
-    y2: float
+    at: float
+    low: float
+    high: float
 
 
-@dataclass
-class Track:
-    net: str
-    y: float
-    x1: float
-    x2: float
-
-
-def _overlap(a1, a2, b1, b2, space):
-    return a1 < b2 + space and b1 < a2 + space
+def _blocked(wires, net, at, low, high, width, space, end):
+    """Whether a wire would come too close to one of another net's, or run beside one of its own
+    closer than the spacing; wires of one net on the same line merge."""
+    for other in wires:
+        if other.net == net and abs(other.at - at) < 1e-6:
+            continue
+        if abs(other.at - at) < width + space - 1e-9 and (
+                low - end < other.high + end + space - 1e-9 and other.low - end < high + end + space - 1e-9):
+            return True
+    return False
 
 
 class Canvas:
@@ -127,22 +128,17 @@ class Canvas:
         return [trans * box for box in device.heads]
 
     # taps
-    def _contacts(self, x1, x2, y):
-        count = int((x2 - x1 - 2 * 0.2 - CONTACT) / CONTACT_PITCH) + 1
+    def _contacts(self, low, high, at, vertical=False):
+        """licon and mcon at their pitch from low to high, 0.2 um in from each end, along x at y = at
+        (or along y at x = at)."""
+        count = int((high - low - 2 * 0.2 - CONTACT) / CONTACT_PITCH) + 1
         # snap the first contact only, so the pitch stays exact
-        start = snap((x1 + x2) / 2 - (count - 1) * CONTACT_PITCH / 2)
+        start = snap((low + high) / 2 - (count - 1) * CONTACT_PITCH / 2)
         for index in range(count):
-            cx = start + index * CONTACT_PITCH
-            self.square("licon", cx, y, CONTACT)
-            self.square("mcon", cx, y, CONTACT)
-
-    def _contacts_vertical(self, x, y1, y2):
-        count = int((y2 - y1 - 2 * 0.2 - CONTACT) / CONTACT_PITCH) + 1
-        start = snap((y1 + y2) / 2 - (count - 1) * CONTACT_PITCH / 2)
-        for index in range(count):
-            cy = start + index * CONTACT_PITCH
-            self.square("licon", x, cy, CONTACT)
-            self.square("mcon", x, cy, CONTACT)
+            along = start + index * CONTACT_PITCH
+            x, y = (at, along) if vertical else (along, at)
+            self.square("licon", x, y, CONTACT)
+            self.square("mcon", x, y, CONTACT)
 
     def tap_rail(self, net, kind, x1, x2, y):
         """A horizontal tap strip with its contacts and met1, centred on y."""
@@ -164,8 +160,8 @@ class Canvas:
                 self.box(layer, *side)
         self._contacts(x1 - width, x2 + width, y1 - width / 2)
         self._contacts(x1 - width, x2 + width, y2 + width / 2)
-        self._contacts_vertical(x1 - width / 2, y1, y2)
-        self._contacts_vertical(x2 + width / 2, y1, y2)
+        self._contacts(y1, y2, x1 - width / 2, vertical=True)
+        self._contacts(y1, y2, x2 + width / 2, vertical=True)
         margin = IMPLANT_OVER_TAP
         outer = db.DBox(x1 - width - margin, y1 - width - margin, x2 + width + margin, y2 + width + margin)
         inner = db.DBox(x1 + margin, y1 + margin, x2 - margin, y2 - margin)
@@ -180,27 +176,14 @@ class Canvas:
     # routing
     def _vertical_free(self, net, x, y1, y2):
         y1, y2 = sorted((y1, y2))
-        for other in self.verticals:
-            # wires of one net either coincide or keep their spacing too
-            if other.net == net and abs(other.x - x) < 1e-6:
-                continue
-            if abs(other.x - x) < MET2_WIDTH + MET2_SPACE - 1e-9 and _overlap(
-                    y1 - MET2_END, y2 + MET2_END, other.y1 - MET2_END, other.y2 + MET2_END, MET2_SPACE - 1e-9):
-                return False
-        return True
+        return not _blocked(self.verticals, net, x, y1, y2, MET2_WIDTH, MET2_SPACE, MET2_END)
 
     def _track_free(self, net, y, x1, x2):
-        for other in self.tracks:
-            if other.net == net and abs(other.y - y) < 1e-6:
-                continue
-            if abs(other.y - y) < MET3_WIDTH + MET3_SPACE - 1e-9 and _overlap(
-                    x1 - MET3_END, x2 + MET3_END, other.x1 - MET3_END, other.x2 + MET3_END, MET3_SPACE - 1e-9):
-                return False
-        return True
+        return not _blocked(self.tracks, net, y, x1, x2, MET3_WIDTH, MET3_SPACE, MET3_END)
 
     def _add_vertical(self, net, x, y1, y2):
         y1, y2 = sorted((y1, y2))
-        self.verticals.append(Vertical(net, x, y1, y2))
+        self.verticals.append(Wire(net, x, y1, y2))
         self._drawing.append(("met2", x - MET2_WIDTH / 2, y1 - MET2_END, x + MET2_WIDTH / 2, y2 + MET2_END))
 
     def _add_track(self, net, y, x1, x2):
@@ -208,7 +191,7 @@ class Canvas:
         if x2 - x1 < MET3_MIN_LENGTH:
             middle = (x1 + x2) / 2
             x1, x2 = middle - MET3_MIN_LENGTH / 2, middle + MET3_MIN_LENGTH / 2
-        self.tracks.append(Track(net, y, x1, x2))
+        self.tracks.append(Wire(net, y, x1, x2))
         self._drawing.append(("met3", x1 - MET3_END, y - MET3_WIDTH / 2, x2 + MET3_END, y + MET3_WIDTH / 2))
 
     def _add_via(self, layer, x, y):
@@ -333,7 +316,7 @@ class Canvas:
         tracks = [track for track in self.tracks if track.net == net]
         if tracks:
             track = tracks[0]
-            self.text("met3.label", net, (track.x1 + track.x2) / 2, track.y)
+            self.text("met3.label", net, (track.low + track.high) / 2, track.at)
         elif self.rails.get(net):
             rail = self.rails[net][0]
             self.text("met1.label", net, (rail.x1 + rail.x2) / 2, rail.y)

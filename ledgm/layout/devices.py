@@ -1,12 +1,12 @@
 """Devices drawn by Magic's sky130 generators, one Magic run for every distinct device."""
 
-import subprocess
 import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as db
 
+from .. import tools
 from .tech import LAYERS
 
 
@@ -65,10 +65,7 @@ def generate(kit, specs, gds_path):
         script = Path(folder) / "devices.tcl"
         script.write_text("\n".join(lines) + "\n")
         command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kit.magicrc), str(script)]
-        try:
-            run = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
-        except FileNotFoundError:
-            raise DeviceError("magic is not on PATH") from None
+        run = tools.run(command, DeviceError, cwd=folder)
     if run.returncode or not gds_path.is_file():
         raise DeviceError(f"Magic failed to draw the devices (exit {run.returncode}): {run.stderr.strip()[-500:]}")
     layout = db.Layout()
