@@ -76,5 +76,5 @@ n-well over its n+ tap strip.
 Wiring uses met2 verticals from each terminal to a met3 track of its net, so two nets meet only
 where a vertical crosses a track on the other layer. Terminals on a supply drop onto a nearby tap
 strip or ring side instead. The switch columns are shifted so that no terminal lies within a wire
-pitch of a wire that leaves the array. Every port is labelled on its track, tap strip or terminal metal in the top
-cell.
+pitch of a wire that leaves the array. Every port is labelled on its track, tap strip or terminal
+metal in the top cell.
