@@ -235,7 +235,9 @@ class Canvas:
         return verticals
 
     def _route_net(self, net, pins, levels):
-        rails = list(self._rail_points(net)) if len(self.rails.get(net, [])) > 1 or (pins and self.rails.get(net)) else []
+        # a net's rails are strapped to its track where it has leftover pins or more than one rail
+        rails = self.rails.get(net, [])
+        rails = list(self._rail_points(net)) if len(rails) > 1 or (pins and rails) else []
         if len(pins) + len(rails) < 2:
             for x, y in pins:
                 self._add_vertical(net, x, y, y)

@@ -138,82 +138,74 @@ class Floorplan:
         unit = self.parts["rgd_unit"]
         return snap(max(self.sizes.bank.width + 0.48, unit.heads[0].width() + 0.58))
 
-    def array_pins(self, blocks, x0):
-        """x of every vertical that leaves the array: block ends at the bottom, and the gaps that top
-        heads drop through."""
-        unit = self.parts["rgd_unit"]
-        pitch = self.pitch()
-        centre = x0 - unit.bbox.left
+    def exits(self, blocks):
+        """Where wires leave the array, as (slot, at_top, side, bank, link): slot 0 and the last are
+        the dummies, a block starts at the bottom head of its first strip, and it ends at the top or
+        the bottom head of its last. A top head drops through the gap on the given side of its strip,
+        clear of the bottom heads' verticals; link indexes the bank's chain of nets."""
         strips = sum(count for _, _, count in blocks)
-        xs = [centre, centre + (strips + 1) * pitch]
-        centre += pitch
-        used_gaps, index = set(), 0
-        for _, _, count in blocks:
-            xs.append(centre + index * pitch)
-            last = index + count - 1
+        exits = [(0, False, 0, None, None), (strips + 1, False, 0, None, None)]
+        used_gaps, slot = set(), 1
+        for bank_index, start, count in blocks:
+            exits.append((slot, False, 0, bank_index, start))
+            last = slot + count - 1
             if count % 2 == 0:
-                xs.append(centre + last * pitch)
+                exits.append((last, False, 0, bank_index, start + count))
             else:
                 side = -1 if (last - 1, last) not in used_gaps else 1
                 used_gaps.add((last - 1, last) if side < 0 else (last, last + 1))
-                xs.append(centre + last * pitch + side * pitch / 2)
-            index += count
-        return xs
+                exits.append((last, True, side, bank_index, start + count))
+            slot += count
+        return exits
+
+    def array_pins(self, blocks, x0):
+        """x of every vertical that leaves the array."""
+        pitch = self.pitch()
+        centre = x0 - self.parts["rgd_unit"].bbox.left
+        return [centre + slot * pitch + side * pitch / 2 for slot, _, side, _, _ in self.exits(blocks)]
 
     def array(self, banks, blocks, x0, y0):
-        """Unit strips in the order of blocks, each block a serpentine from its bottom head."""
+        """Unit strips in the order of blocks, each block a serpentine from its bottom head, with a
+        dummy strip at each end, shorted along its length and tied to VSS."""
         unit = self.parts["rgd_unit"]
-        width = unit.bbox.width()
         pitch = self.pitch()
         chains = [self._chain(nets) for nets in banks]
-        strips = []
-        for bank_index, start, count in blocks:
-            strips += [(bank_index, start + j, j, count) for j in range(count)]
-        # a dummy strip at each end, shorted by met1 along its length and tied to VSS
-        for index in (0, len(strips) + 1):
-            bottom, top = self.canvas.resistor(unit, x0 + index * pitch, y0)
+        count = sum(size for _, _, size in blocks)
+        heads = [self.canvas.resistor(unit, x0 + slot * pitch, y0) for slot in range(count + 2)]
+        for bottom, top in (heads[0], heads[-1]):
             self.canvas.box("met1", bottom.left, bottom.bottom, top.right, top.top)
-            self._head_pin("VSS", bottom, index, pitch, set(), at_top=False)
-        heads = []
-        for index, _ in enumerate(strips):
-            heads.append(self.canvas.resistor(unit, x0 + (index + 1) * pitch, y0))
-        used_gaps = set()
-        for index, (bank_index, link, j, count) in enumerate(strips):
-            chain = chains[bank_index]
-            bottom, top = heads[index]
-            exit_top = j % 2 == 0
-            if j == 0:
-                self._head_pin(chain[link], bottom, index, pitch, used_gaps, at_top=False)
-            if j == count - 1:
-                head = top if exit_top else bottom
-                self._head_pin(chain[link + 1], head, index, pitch, used_gaps, at_top=exit_top)
-            else:
-                # jumper to the next strip of the block, on the side this strip leaves by
-                this = top if exit_top else bottom
-                other = heads[index + 1][1 if exit_top else 0]
+        # jumpers within each block, on the side each strip leaves by
+        slot = 1
+        for _, _, size in blocks:
+            for j in range(size - 1):
+                side = 1 if j % 2 == 0 else 0
+                this, other = heads[slot + j][side], heads[slot + j + 1][side]
                 self.canvas.box("met1", this.left, this.bottom, other.right, other.top)
+            slot += size
+        for slot, at_top, side, bank_index, link in self.exits(blocks):
+            net = "VSS" if bank_index is None else chains[bank_index][link]
+            self._head_pin(net, heads[slot][1 if at_top else 0], side * pitch / 2)
         # one implant and one rpm over the whole array
         for layer in ("psdm", "rpm"):
             found = _layer_boxes(self.canvas, "rgd_unit", layer, self.placed["rgd_unit"])
             if found:
                 _fill(self.canvas, layer, found)
-        return db.DBox(x0, y0, x0 + (len(strips) + 1) * pitch + width, y0 + unit.bbox.height())
+        return db.DBox(x0, y0, x0 + (count + 1) * pitch + unit.bbox.width(), y0 + unit.bbox.height())
 
     def _chain(self, nets):
         chain = circuits.bank_nodes(self.sizes.bank)
         names = {"TOP": nets.top, "BOT": nets.bottom}
         return [names.get(net, nets.prefix + net) for net in chain]
 
-    def _head_pin(self, net, head, index, pitch, used_gaps, at_top):
+    def _head_pin(self, net, head, offset):
+        """A pin on a strip's head: at its centre for a bottom head, or run out by offset into the gap
+        beside it for a top head."""
         centre = head.center()
-        if not at_top:
+        if not offset:
             self.canvas.via1(centre.x, centre.y)
             self.canvas.pins[net].append((snap(centre.x), snap(centre.y)))
             return
-        # a top head drops through the gap beside its strip, clear of the bottom heads' verticals
-        side = -1 if (index - 1, index) not in used_gaps else 1
-        used_gaps.add((index - 1, index) if side < 0 else (index, index + 1))
-        x = snap(centre.x + side * pitch / 2)
+        x = snap(centre.x + offset)
         self.canvas.box("met1", min(x, centre.x), head.top - 0.5, max(x, centre.x), head.top - 0.24)
         y = snap(head.top - 0.37)
         self.canvas.box("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
