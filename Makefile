@@ -5,11 +5,12 @@ DESIGN ?= buf32
 SIZES ?= tests/cases/buf32_start.json
 CELLS := build/cells
 EXTRACTED := build/extracted
+GMID := build/gmid
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup lock schematics layout cells extract bank signoff test pending clean
+.PHONY: all setup lock schematics layout cells extract bank tables tables-accuracy bench-tables signoff test pending clean
 
-all: signoff bank
+all: signoff bank tables
 
 setup: $(VENV)/done
 
@@ -35,6 +36,16 @@ extract: cells
 
 bank: extract
 	$(PY) -m ledgm bank $(EXTRACTED)/rgd_bank.spice --json $(CELLS)/rgd_bank_r.json
+
+# gm/ID tables of both 5 V transistors at every corner of the specification, and the Pelgrom coefficients
+tables: setup
+	$(PY) -m ledgm tables --out $(GMID)
+
+tables-accuracy: tables
+	$(PY) -m ledgm.accuracy --tables $(GMID)
+
+bench-tables: setup
+	$(PY) -m ledgm.bench tables --out build/bench/gmid
 
 signoff: cells
 	$(PY) -m ledgm signoff $(DESIGN)

@@ -5,7 +5,7 @@ import re
 import tempfile
 from pathlib import Path
 
-from . import tools
+from . import spice
 
 # corner -> section of the kit's model library and temperature; the resistors are at their nominal
 CORNERS = {"tt": ("tt", 27)}
@@ -80,16 +80,13 @@ def parse(text, codes=32):
 
 def measure(kit, netlist, corner="tt", vdd=5.0, vbot=1.0, current=1e-6, bits=5, timeout=600):
     text = deck(kit, netlist, corner, vdd, vbot, current, bits)
+    job = spice.Job(name=f"rgd_bank R(code) at {corner}", deck=text,
+                    read=lambda folder, stdout: parse(stdout, 2 ** bits))
     with tempfile.TemporaryDirectory(prefix="ledgm-bank-") as folder:
-        folder = Path(folder)
-        (folder / "bank.sp").write_text(text)
-        # one thread for each ngspice run; the kit wants its compatibility mode
-        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-        run = tools.run(["ngspice", "-b", "bank.sp"], BankError, cwd=folder, timeout=timeout)
-    errors = [line for line in (run.stdout + run.stderr).splitlines() if re.search(r"\berror\b", line, re.I)]
-    if run.returncode or errors:
-        raise BankError(f"ngspice failed (exit {run.returncode}): {'; '.join(errors[:3]) or run.stderr[-300:]}")
-    return parse(run.stdout, 2 ** bits)
+        try:
+            return spice.run_job(job, folder, timeout=timeout)
+        except spice.SpiceError as error:
+            raise BankError(str(error)) from None
 
 
 def steps(values):

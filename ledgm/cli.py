@@ -6,11 +6,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import bank, kit, sizes
+from . import bank, corners, kit, sizes, spice, tables
 from .layout import canvas, devices
 from .schematic import SchematicError
 
-ERRORS = (kit.KitError, sizes.SizesError, SchematicError, devices.DeviceError, canvas.RouteError, bank.BankError)
+ERRORS = (kit.KitError, sizes.SizesError, SchematicError, devices.DeviceError, canvas.RouteError, bank.BankError,
+          corners.CornerError, spice.SpiceError, tables.TablesError)
 
 
 def _kit(name):
@@ -46,6 +47,27 @@ def cmd_bank(args):
                   "current": args.current, "r_ohm": values}
         Path(args.json).parent.mkdir(parents=True, exist_ok=True)
         Path(args.json).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def _list(text, convert=str):
+    values = [item.strip() for item in text.split(",") if item.strip()]
+    try:
+        return [convert(value) for value in values]
+    except ValueError:
+        raise tables.TablesError(f"unreadable list {text!r}") from None
+
+
+def cmd_tables(args):
+    process = _kit(args.kit)
+    known = corners.load(args.spec)
+    chosen = corners.pick(known, _list(args.corners)) if args.corners else known
+    lengths = _list(args.lengths, float) if args.lengths else None
+    if args.jobs is not None and args.jobs < 1:
+        raise tables.TablesError(f"--jobs must be 1 or more, not {args.jobs}")
+    written = tables.build(process, _list(args.devices), chosen, args.out, workers=args.jobs, lengths=lengths,
+                           mismatch=not args.no_mismatch, seed=args.seed)
+    for name, path in written.items():
+        print(f"{name}: {path}")
 
 
 def cmd_signoff(args):
@@ -84,6 +106,18 @@ def parser():
     measure.add_argument("--current", type=float, default=1e-6, help="test current into TOP (A)")
     measure.add_argument("--json", help="also write the values here")
     measure.set_defaults(run=cmd_bank)
+
+    sweep = commands.add_parser("tables", help="gm/ID tables and Pelgrom coefficients of the kit's transistors")
+    sweep.add_argument("--devices", default="nfet_g5v0d10v5,pfet_g5v0d10v5", help="comma-separated device names")
+    sweep.add_argument("--out", default="build/gmid")
+    sweep.add_argument("--kit", default="sky130")
+    sweep.add_argument("--spec", default=str(corners.SPEC), help="limits file whose corners are swept")
+    sweep.add_argument("--corners", help="comma-separated corner names; default: all of the specification's")
+    sweep.add_argument("--lengths", help="comma-separated lengths (um) out of the grid; default: all")
+    sweep.add_argument("--jobs", type=int, help="ngspice processes at a time; default: the number of cores")
+    sweep.add_argument("--seed", type=int, help="first seed of the mismatch runs")
+    sweep.add_argument("--no-mismatch", action="store_true", help="leave out the Pelgrom runs")
+    sweep.set_defaults(run=cmd_tables)
 
     run = commands.add_parser("signoff", help="run signoff run signoff/DESIGN.toml")
     run.add_argument("design", nargs="?", default="buf32")

@@ -9,7 +9,8 @@ charges at the rate of the channel with the longest line.
 
 Today the repository builds the cells that make this buffer what it is: the degeneration bank
 `rgd_bank` and the two common-centroid input pairs `inpair_n` and `inpair_p`, each pair with its
-two banks. The rest of the buffer, the benches and the sizing steps are open items in
+two banks. It also sweeps the gm/ID tables and Pelgrom coefficients from which the buffer will be
+sized. The rest of the buffer, the benches and the sizing steps are open items in
 [signoff/pending](signoff/pending).
 
 ## Two commands
@@ -20,7 +21,8 @@ On a fresh clone, on a machine with the SKY130 kit under `$PDK_ROOT`:
     make test     # set up and run the tests
 
 `make` creates `.venv`, writes the xschem schematics and netlists, draws the layouts, runs
-`signoff run signoff/buf32.toml` and measures R(code) of the bank on its extracted netlist.
+`signoff run signoff/buf32.toml`, measures R(code) of the bank on its extracted netlist and sweeps
+the gm/ID tables into `build/gmid`.
 
 ## Tools the project needs
 
@@ -30,7 +32,7 @@ On a fresh clone, on a machine with the SKY130 kit under `$PDK_ROOT`:
 | Magic | the kit's device generators, and extraction through `signoff extract` |
 | KLayout (Python module `klayout.db`) | placement, wiring, guard rings and labels |
 | xschem | schematics and their netlists, with the kit's `xschemrc` |
-| ngspice | R(code) of the bank, and later every bench |
+| ngspice | R(code) of the bank, the gm/ID tables and mismatch runs, and later every bench |
 | Netgen | LVS, through `signoff` |
 
 Only a run of `signoff run` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
@@ -43,12 +45,16 @@ that everything that failed stands in `signoff/pending` with its reason.
 | `ledgm schematic SIZES --out build/cells` | xschem schematics and symbols of the cells, netlisted with xschem |
 | `ledgm layout SIZES --out build/cells` | device GDS from Magic, then the cells placed and wired with klayout.db |
 | `ledgm bank build/extracted/rgd_bank.spice` | R(code) for all 32 codes at tt from the extracted netlist |
+| `ledgm tables --out build/gmid` | gm/ID tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at the six corners, and mismatch.json (doc/tables.md) |
 | `ledgm signoff buf32` | `signoff run signoff/buf32.toml` |
 
+`make bench-tables` times a full `ledgm tables` run into doc/benchmarks.md, and
+`make tables-accuracy` compares the lookup with direct operating points into doc/tables.md.
 The sizes file holds the device sizes; `tests/cases/buf32_start.json` is the plan's start point
 until `ledgm size` exists. A missing, zero or negative size stops the command with the field's
 name, before anything is written. The same steps are a Python API (`ledgm.sizes.load`,
-`ledgm.schematic.build`, `ledgm.layout.cells.build`, `ledgm.bank.measure`).
+`ledgm.schematic.build`, `ledgm.layout.cells.build`, `ledgm.bank.measure`, `ledgm.tables.build`,
+`ledgm.tables.Lookup`).
 
 ## Specification
 
