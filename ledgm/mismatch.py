@@ -141,6 +141,10 @@ def _area(w, l, pairs, seed, differences, mean):
             "coefficient": spread * math.sqrt(w * l), "mean": mean}
 
 
+def _header(kit, title, seed):
+    return [f"* {title}", f'.lib "{kit.models}" {SECTION}', f".temp {TEMPERATURE}", f".options seed={seed}"]
+
+
 def _relative(values):
     first, second = values[0::2], values[1::2]
     return 100 * (first - second) / ((first + second) / 2)
@@ -152,8 +156,8 @@ def _fet_job(kit, device, w, l, pairs, seed):
     polarity = -1 if "pfet" in device else 1
     start, stop, step = SWEEP
     points = round((stop - start) / step) + 1
-    lines = [f"* {device} W={w:g} L={l:g}: {pairs} pairs, drain currents over the gate sweep",
-             f'.lib "{kit.models}" {SECTION}', f".temp {TEMPERATURE}", f".options seed={seed}", "VG g 0 0"]
+    lines = _header(kit, f"{device} W={w:g} L={l:g}: {pairs} pairs, drain currents over the gate sweep", seed)
+    lines.append("VG g 0 0")
     for k in range(2 * pairs):
         lines.append(f"XM{k} d{k} g 0 0 sky130_fd_pr__{device} L={l:g} W={w:g} {tables.geometry(w)}")
         lines.append(f"VD{k} d{k} 0 {polarity * VDS:g}")
@@ -187,8 +191,7 @@ def _fet_job(kit, device, w, l, pairs, seed):
 
 def _resistor_job(kit, w, l, pairs, seed):
     name = f"mismatch-{RESISTOR}-w{w:g}-l{l:g}"
-    lines = [f"* {RESISTOR} W={w:g} L={l:g}: {pairs} pairs, each resistor fed {RESISTOR_CURRENT:g} A",
-             f'.lib "{kit.models}" {SECTION}', f".temp {TEMPERATURE}", f".options seed={seed}"]
+    lines = _header(kit, f"{RESISTOR} W={w:g} L={l:g}: {pairs} pairs, each resistor fed {RESISTOR_CURRENT:g} A", seed)
     for k in range(2 * pairs):
         lines.append(f"XR{k} r{k} 0 0 sky130_fd_pr__{RESISTOR} w={w:g} l={l:g}")
         lines.append(f"IR{k} 0 r{k} {RESISTOR_CURRENT:g}")
@@ -212,8 +215,8 @@ def _resistor_job(kit, w, l, pairs, seed):
 
 def _capacitor_job(kit, w, l, pairs, seed):
     name = f"mismatch-{CAPACITOR}-w{w:g}-l{l:g}"
-    lines = [f"* {CAPACITOR} W={w:g} L={l:g}: {pairs} pairs, each capacitor driven by its own ac source",
-             f'.lib "{kit.models}" {SECTION}', f".temp {TEMPERATURE}", f".options seed={seed}"]
+    lines = _header(kit, f"{CAPACITOR} W={w:g} L={l:g}: {pairs} pairs, each capacitor driven by its own ac source",
+                    seed)
     for k in range(2 * pairs):
         lines.append(f"XC{k} t{k} 0 sky130_fd_pr__{CAPACITOR} w={w:g} l={l:g}")
         lines.append(f"VC{k} t{k} 0 dc 0 ac 1")

@@ -209,7 +209,8 @@ def read_sweep(folder, part, grid=GRID, width=WIDTH_UM, files=1):
             vectors[int(match.group(1)), int(match.group(2)), match.group(3)] = np.array(columns[name])
     vgs = grid.vgs
     if scale is None or len(scale) != len(vgs) or not np.allclose(np.abs(scale), vgs, atol=1e-6):
-        raise spice.SpiceError(f"the VGS sweep has {0 if scale is None else len(scale)} points, not the grid's {len(vgs)}")
+        count = 0 if scale is None else len(scale)
+        raise spice.SpiceError(f"the VGS sweep has {count} points, not the grid's {len(vgs)}")
     shape = (len(vgs), len(grid.vds), len(grid.vsb))
     raw = {name: np.empty(shape) for name in RAW}
     for i in range(len(grid.vds)):

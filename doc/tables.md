@@ -65,9 +65,10 @@ resistance near the top of the supply must come from a simulation of the circuit
 | DEVICE_CORNER.mat | the same in the layout of the gm/ID starter kit: a structure nch or pch with INFO, CORNER, TEMP (K), NFING, L, W, VGS, VDS, VSB and ID, GM, GDS, GMB, CGG, CGS, CGD, CDD, VT, VDSAT over (L, VGS, VDS, VSB), with absolute values for the one finger of width W |
 | mismatch.json | Pelgrom coefficients with the pair data of each area |
 
-Every file is written under a temporary name and renamed when complete, so a run that fails or is stopped
-leaves the previous file or none. A failing ngspice job stops the run with an error that names the job,
-and its run folder is kept under `OUT/.runs/` with the deck and ngspice's printout.
+The index lists the tables of the last run into the folder. Every file is written under a temporary name
+and renamed when complete, so a run that fails or is stopped leaves the previous file or none. A failing
+ngspice job stops the run with an error that names the job, and its run folder is kept under `OUT/.runs/`
+with the deck and ngspice's printout.
 
 ## Lookup
 
