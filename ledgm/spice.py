@@ -73,7 +73,7 @@ def run_job(job, folder, timeout=1800):
         raise SpiceError(f"job {job.name}: {error} (run folder {folder})") from None
 
 
-def run_jobs(jobs, workers=None, scratch=None, progress=True, keep=False):
+def run_jobs(jobs, workers=None, scratch=None, progress=True):
     """Run jobs on a pool of `workers` threads, each driving one ngspice process.
 
     Returns {job name: result} once all have finished. The first failure cancels what has not
@@ -97,8 +97,7 @@ def run_jobs(jobs, workers=None, scratch=None, progress=True, keep=False):
         folder = Path(tempfile.mkdtemp(prefix=re.sub(r"[^\w.-]+", "_", job.name) + "-", dir=scratch))
         began = time.monotonic()
         result = run_job(job, folder)
-        if not keep:
-            shutil.rmtree(folder, ignore_errors=True)
+        shutil.rmtree(folder, ignore_errors=True)
         return result, time.monotonic() - began
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
