@@ -1,6 +1,5 @@
 import json
 import math
-import os
 import re
 from pathlib import Path
 
