@@ -8,9 +8,9 @@ EXTRACTED := build/extracted
 GMID := build/gmid
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup lock schematics layout cells extract bank tables tables-accuracy bench-tables signoff test pending clean
+.PHONY: all setup lock schematics layout cells extract bank tables tables-accuracy bench-tables panel signoff test pending clean
 
-all: signoff bank tables
+all: signoff bank tables panel
 
 setup: $(VENV)/done
 
@@ -46,6 +46,11 @@ tables-accuracy: tables
 
 bench-tables: setup
 	$(PY) -m ledgm.bench tables --out build/bench/gmid
+
+# charging rate of every channel of the project's two panels
+panel: setup
+	$(PY) -m ledgm panel tests/cases/panel_32in.toml --charging --json build/panel/panel_32in.json
+	$(PY) -m ledgm panel tests/cases/panel_40in.toml --charging --json build/panel/panel_40in.json
 
 signoff: cells
 	$(PY) -m ledgm signoff $(DESIGN)

@@ -6,12 +6,12 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import bank, corners, kit, sizes, spice, tables
+from . import bank, corners, kit, panel, sizes, spice, tables
 from .layout import canvas, devices
 from .schematic import SchematicError
 
 ERRORS = (kit.KitError, sizes.SizesError, SchematicError, devices.DeviceError, canvas.RouteError, bank.BankError,
-          corners.CornerError, spice.SpiceError, tables.TablesError)
+          corners.CornerError, spice.SpiceError, tables.TablesError, panel.PanelError)
 
 
 def _kit(name):
@@ -70,6 +70,21 @@ def cmd_tables(args):
         print(f"{name}: {path}")
 
 
+def cmd_panel(args):
+    chosen = panel.Panel.from_file(args.file)
+    if not args.charging:
+        low, high = chosen.output_range_v
+        print(f"{chosen.name}: row time {chosen.row_time_us:g} us, data line {chosen.rp_kohm:g} kOhm and "
+              f"{chosen.cp_pf:g} pF in {chosen.rows} rows, source {chosen.source_kohm:g} kOhm, "
+              f"{chosen.step_v:g} V step in {low:g} to {high:g} V")
+        print("R_Routing (kOhm): " + ", ".join(f"{value:g}" for value in chosen.routing_kohm))
+        return
+    result = chosen.charging(source_kohm=args.source_kohm)
+    if args.json:
+        panel.write_json(result.record(), args.json)
+    print(result.table())
+
+
 def cmd_signoff(args):
     config = Path("signoff") / f"{args.design}.toml"
     if not config.is_file():
@@ -118,6 +133,13 @@ def parser():
     sweep.add_argument("--seed", type=int, help="first seed of the mismatch runs")
     sweep.add_argument("--no-mismatch", action="store_true", help="leave out the Pelgrom runs")
     sweep.set_defaults(run=cmd_tables)
+
+    line = commands.add_parser("panel", help="read a panel file and give each channel's charging rate")
+    line.add_argument("file", help="panel file (TOML)")
+    line.add_argument("--charging", action="store_true", help="print the charging rate of each channel")
+    line.add_argument("--source-kohm", type=float, help="source resistance of the buffer (kOhm); default: the file's")
+    line.add_argument("--json", help="with --charging, also write the table here")
+    line.set_defaults(run=cmd_panel)
 
     run = commands.add_parser("signoff", help="run signoff run signoff/DESIGN.toml")
     run.add_argument("design", nargs="?", default="buf32")

@@ -10,8 +10,8 @@ charges at the rate of the channel with the longest line.
 Today the repository builds the cells that make this buffer what it is: the degeneration bank
 `rgd_bank` and the two common-centroid input pairs `inpair_n` and `inpair_p`, each pair with its
 two banks. It also sweeps the gm/ID tables and Pelgrom coefficients from which the buffer will be
-sized. The rest of the buffer, the benches and the sizing steps are open items in
-[signoff/pending](signoff/pending).
+sized, and reads panel files into the charging rate of each channel. The rest of the buffer, the
+benches and the sizing steps are open items in [signoff/pending](signoff/pending).
 
 ## Two commands
 
@@ -21,8 +21,8 @@ On a fresh clone, on a machine with the SKY130 kit under `$PDK_ROOT`:
     make test     # set up and run the tests
 
 `make` creates `.venv`, writes the xschem schematics and netlists, draws the layouts, runs
-`signoff run signoff/buf32.toml`, measures R(code) of the bank on its extracted netlist and sweeps
-the gm/ID tables into `build/gmid`.
+`signoff run signoff/buf32.toml`, measures R(code) of the bank on its extracted netlist, sweeps
+the gm/ID tables into `build/gmid` and writes the charging rates of both panels into `build/panel`.
 
 ## Tools the project needs
 
@@ -46,6 +46,7 @@ that everything that failed stands in `signoff/pending` with its reason.
 | `ledgm layout SIZES --out build/cells` | device GDS from Magic, then the cells placed and wired with klayout.db |
 | `ledgm bank build/extracted/rgd_bank.spice` | R(code) for all 32 codes at tt from the extracted netlist |
 | `ledgm tables --out build/gmid` | gm/ID tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at the six corners, and mismatch.json (doc/tables.md) |
+| `ledgm panel PANEL.toml --charging` | charging rate of each channel, lumped, distributed and Elmore, and the spread (doc/panel.md) |
 | `ledgm signoff buf32` | `signoff run signoff/buf32.toml` |
 
 `make bench-tables` times a full `ledgm tables` run into doc/benchmarks.md, and
@@ -54,7 +55,7 @@ The sizes file holds the device sizes; `tests/cases/buf32_start.json` is the pla
 until `ledgm size` exists. A missing, zero or negative size stops the command with the field's
 name, before anything is written. The same steps are a Python API (`ledgm.sizes.load`,
 `ledgm.schematic.build`, `ledgm.layout.cells.build`, `ledgm.bank.measure`, `ledgm.tables.build`,
-`ledgm.tables.Lookup`).
+`ledgm.tables.Lookup`, `ledgm.Panel`).
 
 ## Specification
 
