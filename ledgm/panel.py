@@ -9,7 +9,6 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.linalg import eigh_tridiagonal
 
 # the keys of a panel file and the kind of value each holds
 KEYS = {
@@ -204,6 +203,9 @@ def ladder(ahead, rp, cp, rows, time):
 
     Node k (1..N) holds C_p/N; R_ahead + R_p/N feeds node 1 and R_p/N joins each node to the next.
     The capacitors are equal, so the system matrix is symmetric tridiagonal and v(T) = 1 - Q exp(-L T) Q' 1."""
+    # imported here because the planted-fault builds run ledgm layout with a python3 that has no scipy
+    from scipy.linalg import eigh_tridiagonal
+
     unit = cp / rows
     link = rows / rp
     diagonal = np.full(rows, 2 * link)
