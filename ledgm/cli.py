@@ -71,6 +71,8 @@ def cmd_tables(args):
 
 
 def cmd_panel(args):
+    if args.json and not args.charging:
+        raise panel.PanelError("--json writes the charging table, so it needs --charging")
     chosen = panel.Panel.from_file(args.file)
     if not args.charging:
         low, high = chosen.output_range_v

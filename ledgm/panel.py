@@ -24,6 +24,9 @@ KEYS = {
 }
 OPTIONAL = {"source_kohm": 0.0}
 
+# the ladder solver holds a rows x rows matrix of eigenvectors; 5000 rows take 200 MB and about a second
+MOST_ROWS = 5000
+
 
 class PanelError(Exception):
     pass
@@ -41,8 +44,8 @@ def _check(path, key, value):
             raise PanelError(f"{where}: must be a non-empty string, not {value!r}")
         return value
     if kind == "count":
-        if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-            raise PanelError(f"{where}: must be a whole number of 1 or more, not {value!r}")
+        if not isinstance(value, int) or isinstance(value, bool) or not 1 <= value <= MOST_ROWS:
+            raise PanelError(f"{where}: must be a whole number from 1 to {MOST_ROWS}, not {value!r}")
         return value
     if kind == "positive list":
         if not isinstance(value, list) or not value:
@@ -98,6 +101,7 @@ class Charging:
             "rows": self.panel.rows,
             "source_kohm": self.source_kohm,
             "step_v": self.panel.step_v,
+            "output_range_v": list(self.panel.output_range_v),
             "channels": [asdict(channel) for channel in self.channels],
             "spread_pts": {field: self.spread(field) for field in ("lumped_pct", "distributed_pct", "elmore_pct")},
         }

@@ -145,6 +145,19 @@ def test_negative_source_option(tmp_path, capsys):
     assert not out.exists()
 
 
+def test_json_without_charging(tmp_path, capsys):
+    out = tmp_path / "charging.json"
+    assert cli.main(["panel", str(CASES / "panel_32in.toml"), "--json", str(out)]) == 2
+    assert "--charging" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_most_rows_are_taken():
+    line = Panel.from_dict({**tomllib.loads((CASES / "panel_32in.toml").read_text()), "rows": panel.MOST_ROWS,
+                            "routing_kohm": [1.8]})
+    assert 0 < line.charging().channels[0].distributed_pct < 100
+
+
 def test_values_at_their_limits_are_taken():
     line = Panel.from_file(CASES / "panel_limits.toml")
     assert (line.rows, line.source_kohm, line.step_v) == (1, 0.0, 4.0)

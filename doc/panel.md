@@ -22,7 +22,7 @@ A panel file is TOML with these keys.
 | row_time_us | time given to one row (us) | above 0 |
 | rp_kohm | resistance of the whole data line (kOhm) | above 0 |
 | cp_pf | capacitance of the whole data line (pF) | above 0 |
-| rows | sections of the distributed line, one for each row | whole number, 1 or more |
+| rows | sections of the distributed line, one for each row | whole number, 1 to 5000 |
 | routing_kohm | routing resistance of each channel (kOhm) | non-empty list, each above 0 |
 | source_kohm | output resistance of the buffer (kOhm), optional, 0 by default | 0 or more |
 | step_v | largest output step (V) | above 0, no more than the range |
