@@ -76,9 +76,7 @@ def cmd_panel(args):
     chosen = panel.Panel.from_file(args.file)
     if not args.charging:
         low, high = chosen.output_range_v
-        print(f"{chosen.name}: row time {chosen.row_time_us:g} us, data line {chosen.rp_kohm:g} kOhm and "
-              f"{chosen.cp_pf:g} pF in {chosen.rows} rows, source {chosen.source_kohm:g} kOhm, "
-              f"{chosen.step_v:g} V step in {low:g} to {high:g} V")
+        print(f"{chosen.summary()}, {chosen.step_v:g} V step in {low:g} to {high:g} V")
         print("R_Routing (kOhm): " + ", ".join(f"{value:g}" for value in chosen.routing_kohm))
         return
     result = chosen.charging(source_kohm=args.source_kohm)

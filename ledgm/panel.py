@@ -2,13 +2,13 @@
 
 import json
 import math
-import os
-import tempfile
 import tomllib
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
 import numpy as np
+
+from .tables import publish
 
 # the keys of a panel file and the kind of value each holds
 KEYS = {
@@ -109,8 +109,7 @@ class Charging:
     def table(self):
         panel = self.panel
         lines = [
-            f"{panel.name}: row time {panel.row_time_us:g} us, data line {panel.rp_kohm:g} kOhm and "
-            f"{panel.cp_pf:g} pF in {panel.rows} rows, source {self.source_kohm:g} kOhm",
+            panel.summary(self.source_kohm),
             "rate at the far end of the line after one row time, as a share of the step",
             "",
             "R_Routing   lumped   distributed   Elmore tau   Elmore",
@@ -138,6 +137,11 @@ class Panel:
     output_range_v: tuple
     source_kohm: float = 0.0
     path: Path | None = None
+
+    def summary(self, source_kohm=None):
+        source = self.source_kohm if source_kohm is None else source_kohm
+        return (f"{self.name}: row time {self.row_time_us:g} us, data line {self.rp_kohm:g} kOhm and "
+                f"{self.cp_pf:g} pF in {self.rows} rows, source {source:g} kOhm")
 
     @classmethod
     def from_file(cls, path):
@@ -226,14 +230,8 @@ def ladder(ahead, rp, cp, rows, time):
 def write_json(record, path):
     """Write the record under a temporary name and rename it once complete."""
     path = Path(path)
-    temporary = None
     try:
         path.parent.mkdir(parents=True, exist_ok=True)
-        handle, temporary = tempfile.mkstemp(prefix=path.name + ".", dir=path.parent)
-        with os.fdopen(handle, "w") as stream:
-            stream.write(json.dumps(record, indent=1) + "\n")
-        os.replace(temporary, path)
+        publish(path, lambda temporary: temporary.write_text(json.dumps(record, indent=1) + "\n"))
     except OSError as error:
-        if temporary:
-            Path(temporary).unlink(missing_ok=True)
         raise PanelError(f"{path}: cannot write ({error})") from None

@@ -162,3 +162,11 @@ def test_values_at_their_limits_are_taken():
     line = Panel.from_file(CASES / "panel_limits.toml")
     assert (line.rows, line.source_kohm, line.step_v) == (1, 0.0, 4.0)
     assert line.output_range_v[1] - line.output_range_v[0] == line.step_v
+
+
+def test_unwritable_json_path(tmp_path, capsys):
+    blocker = tmp_path / "plain_file"
+    blocker.write_text("")
+    assert cli.main(["panel", str(CASES / "panel_32in.toml"), "--charging", "--json",
+                     str(blocker / "charging.json")]) == 2
+    assert "cannot write" in capsys.readouterr().err
