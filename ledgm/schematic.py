@@ -132,3 +132,26 @@ def build(sizes, kit, out_dir):
     for name in cells:
         netlists[name] = netlist(kit, out_dir / f"{name}.sch", out_dir)
     return netlists
+
+
+def build_buffer(sizes, kit, out_dir):
+    """The cells and the whole buffer buf32 in one folder; buf32.spice holds the cells as subcircuits."""
+    from . import buffer
+    if not sizes.devices:
+        raise SchematicError(f"{sizes.path or 'the sizes'} hold no buffer section, so buf32 can't be drawn")
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    symbol_dirs = [kit.xschem_symbols, out_dir]
+    cells = circuits.cells(sizes)
+    for name, cell in cells.items():
+        write_symbol(cell, out_dir / f"{name}.sym")
+        write_schematic(cell, out_dir / f"{name}.sch", symbol_dirs)
+    top = buffer.buf32(sizes.devices, sizes.capacitors)
+    write_symbol(top, out_dir / "buf32.sym")
+    write_schematic(top, out_dir / "buf32.sch", symbol_dirs)
+    path = netlist(kit, out_dir / "buf32.sch", out_dir)
+    text = path.read_text()
+    absent = [name for name in cells if f".subckt {name}" not in text]
+    if absent:
+        raise SchematicError(f"{path} holds no subcircuit {', '.join(absent)}")
+    return path

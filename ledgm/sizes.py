@@ -1,7 +1,7 @@
 """Device sizes of the buffer's cells, read from a sizes file and checked before anything is built."""
 
 import json
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 # widths that Magic's res_high_po generator draws
@@ -58,6 +58,9 @@ class Sizes:
     inpair_n: Pair
     inpair_p: Pair
     path: str = ""
+    # the whole buffer: {name: buffer.Device} and {name: (w, l)}; empty in a file that sizes only the cells
+    devices: dict = field(default_factory=dict)
+    capacitors: dict = field(default_factory=dict)
 
 
 def _get(tree, path):
@@ -121,7 +124,32 @@ def parse(tree, path=""):
         inverter_n=_mos(tree, "bank.inverter_n"),
         inverter_p=_mos(tree, "bank.inverter_p"),
     )
-    return Sizes(design, kit, bank, _pair(tree, "inpair_n"), _pair(tree, "inpair_p"), path)
+    devices, capacitors = {}, {}
+    if "buffer" in tree:
+        devices, capacitors = _buffer(tree)
+    return Sizes(design, kit, bank, _pair(tree, "inpair_n"), _pair(tree, "inpair_p"), path, devices, capacitors)
+
+
+def _buffer(tree):
+    from . import buffer
+    listed = _get(tree, "buffer.devices")
+    if not isinstance(listed, dict):
+        raise SizesError("buffer.devices must be an object")
+    unknown = sorted(set(listed) - set(buffer.TOPOLOGY))
+    missing = sorted(set(buffer.TOPOLOGY) - set(listed))
+    if unknown or missing:
+        raise SizesError(f"buffer.devices: {'unknown ' + ', '.join(unknown) if unknown else ''}"
+                         f"{'; ' if unknown and missing else ''}{'missing ' + ', '.join(missing) if missing else ''}")
+    devices = {}
+    for name in buffer.TOPOLOGY:
+        size = _mos(tree, f"buffer.devices.{name}")
+        stack = _positive(tree, f"buffer.devices.{name}.stack", integer=True)
+        devices[name] = buffer.Device(size.w, size.l, stack)
+    capacitors = {}
+    for name in buffer.CAPACITORS:
+        capacitors[name] = (_positive(tree, f"buffer.capacitors.{name}.w_um"),
+                            _positive(tree, f"buffer.capacitors.{name}.l_um"))
+    return devices, capacitors
 
 
 def load(path):
