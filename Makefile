@@ -2,13 +2,15 @@ PYTHON ?= python3
 VENV := .venv
 PY := $(VENV)/bin/python
 DESIGN ?= buf32
-SIZES ?= tests/cases/buf32_start.json
+SIZED := build/buf32/sizes.json
+SIZES ?= $(SIZED)
+PANEL ?= tests/cases/panel_32in.toml
 CELLS := build/cells
 EXTRACTED := build/extracted
 GMID := build/gmid
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup lock schematics layout cells extract bank tables tables-accuracy bench-tables panel signoff test pending clean
+.PHONY: all setup lock size schematics layout cells extract bank tables tables-accuracy bench-tables panel signoff test pending clean
 
 all: signoff bank tables panel
 
@@ -23,10 +25,14 @@ $(VENV)/done: pyproject.toml
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-schematics: setup
+# the buffer sized for the 32-inch panel: sizes.json, the schematics and netlist of buf32, the bench decks
+size: tables
+	$(PY) -m ledgm size $(PANEL) --out build/$(DESIGN)
+
+schematics: size
 	$(PY) -m ledgm schematic $(SIZES) --out $(CELLS)
 
-layout: setup
+layout: size
 	$(PY) -m ledgm layout $(SIZES) --out $(CELLS)
 
 cells: schematics layout
@@ -38,7 +44,9 @@ bank: extract
 	$(PY) -m ledgm bank $(EXTRACTED)/rgd_bank.spice --json $(CELLS)/rgd_bank_r.json
 
 # gm/ID tables of both 5 V transistors at every corner of the specification, and the Pelgrom coefficients
-tables: setup
+tables: $(GMID)/index.json
+
+$(GMID)/index.json: | setup
 	$(PY) -m ledgm tables --out $(GMID)
 
 tables-accuracy: tables

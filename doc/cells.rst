@@ -2,14 +2,16 @@ Cells of the buffer
 ===================
 
 The first cells are the ones that make this buffer different from any rail-to-rail amplifier:
-the switched degeneration bank and the two input pairs that carry it. Their sizes come from the
-plan's start point in ``tests/cases/buf32_start.json`` until ``ledgm size`` is built.
+the switched degeneration bank and the two input pairs that carry it. ``make`` draws them with the
+sizes that ``ledgm size`` writes into ``build/buf32/sizes.json`` (doc/sizing_buf32.md). The tests of
+the cells alone also use the plan's start point in ``tests/cases/buf32_start.json``.
 
 rgd_bank
 --------
 
-A bank is R0 (five unit strips) followed by five binary-weighted segments of 1, 2, 4, 8 and 16
-unit strips, all res_high_po at 0.69 um by 28.5 um. Each segment is bypassed by a 5 V transmission
+A bank is R0 (``r0_units`` unit strips, one at the sized point) followed by five binary-weighted
+segments of 1, 2, 4, 8 and 16 unit strips, all res_high_po at 0.69 um wide (57 um long at the sized
+point). Each segment is bypassed by a 5 V transmission
 gate while its bit is 0, so code 0 is the lowest resistance. Every bit drives two 5 V inverters:
 the first gives the gate of the switch NMOS, the second the gate of the switch PMOS, and the code
 input sees a single inverter.
@@ -28,11 +30,11 @@ input sees a single inverter.
    * - VDD, VSS
      - supplies; VSS is the substrate tie and the resistors' body
 
-At tt, with BOT at 1.0 V and 1 uA pushed into TOP, the bank measures 74.8 kOhm at code 0 and
-502.2 kOhm at code 31, and rises with every code (``make bank`` on the extracted netlist). The step
-between codes is one unit strip (13.95 kOhm) less or more the on-resistance of the gates that
-change state, about 1 kOhm each, so it runs from 13.0 kOhm (code 0 to 1) to 16.9 kOhm (code 15 to
-16). ``tests/test_bank.py`` holds the hand calculation these are compared with.
+At tt, with BOT at 1.0 V and 1 uA pushed into TOP, the sized bank measures 32.5 kOhm at code 0 and
+875.9 kOhm at code 31, and rises with every code (``make bank`` on the extracted netlist,
+2026-12-20). The step between codes is one unit strip (27.4 kOhm at tt) less or more the
+on-resistance of the gates that change state, about 1 kOhm each, so it runs from 26.4 kOhm to
+30.3 kOhm. The plan's start point (five strips of 28.5 um in R0) measured 74.8 and 502.2 kOhm. ``tests/test_bank.py`` holds the hand calculation these are compared with.
 
 inpair_n and inpair_p
 ---------------------

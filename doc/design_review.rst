@@ -20,41 +20,48 @@ the step of the plan that will.
      - blocks spread_ratio and the fault rgd_switch_short
      - A slew boost in each tail that flows through the bank; C_c 2 pF, R0 70 kOhm; a step model
        with boost, throttling and drop-out in ledgm size.
-     - Nothing yet. The charge bench on the schematic at ff_cold, 4.75 V, before layout (plan,
-       Before layout), and the step model against a transistor transient (ledgm size).
+     - Partly. ``ledgm size`` holds the step model with boost, throttling and drop-out and its
+       lever relation at ff_cold, both supplies (doc/sizing_buf32.md). The step model is compared
+       with a transistor transient at tt in ``tests/test_buf32_schematic.py``. The charge bench on
+       the schematic at ff_cold, 4.75 V comes with the trim (plan, Before layout).
    * - R2
      - The code-0 charging rate had no margin: 94.9 % at ss_hot and ss_cold, 4.75 V, against 95 %.
      - blocks charge_rate
      - The boost, and sizing at ss_hot and ss_cold with 4.75 V, cap-high and the code-0 switch
        resistance.
-     - Nothing yet. The charge bench on the schematic at ss_hot and ss_cold, 4.75 V (plan, Before
-       layout). The code-0 switch resistance is measured today: R(0) is 74.8 kOhm against
-       69.8 kOhm of R0 alone (``make bank``, tt, BOT at 1.0 V, 1 uA), so the five closed gates add
-       about 5 kOhm.
+     - Partly. ``ledgm size`` sizes the code-0 rate at ss_hot and ss_cold, 4.75 V, cap-high
+       (charge_rate relation, doc/sizing_buf32.md). The charge bench on the schematic at ss_hot and
+       ss_cold, 4.75 V comes with the trim (plan, Before layout). The code-0 switch resistance was
+       measured on the plan's start-point bank: R(0) 74.8 kOhm against 69.8 kOhm of R0 alone
+       (``make bank``, tt, BOT at 1.0 V, 1 uA), so the five closed gates add about 5 kOhm.
    * - R3
      - Retuning for R1 and R2 pushed V_drop to 1.2 to 2.5 V, so at ss_cold, 4.75 V and code 31
        neither pair works between 2.07 and 2.45 V.
      - blocks dc_error and the offset rows
      - The boost carries the slew, so the quiescent tails stay at 2 uA and V_drop near 0.5 V;
        ledgm size rejects points whose ranges do not overlap.
-     - Partly. R(31) is 502 kOhm at tt (``make bank``), which gives V_drop = 0.50 V at 1 uA per
-       side. The dc bench on the schematic at ss_cold, 4.75 V, code 31 (plan, Before layout) and
-       the overlap check in ledgm size are not built yet.
+     - ``ledgm size`` refuses a point whose ranges do not overlap at ss_cold, 4.75 V, code 31
+       (common_range relation; at the sized point the overlap is 1.16 V and V_drop 0.42 V). The dc
+       bench on the schematic at ss_cold, 4.75 V, code 31 is ``test_dc_code31_ss_cold`` in
+       ``tests/test_buf32_schematic.py``.
    * - R4
      - At code 31 the folding sources' mismatch is multiplied by the whole bank, giving 3 sigma
        offsets of 13 to 32 mV against 10 mV.
      - blocks offset_*_code31
      - The offset relation in ledgm size includes the term; R_max no larger than the lever needs,
        folding current cut to 0.5 uA plus the pair current, large folding devices.
-     - Nothing yet. The 20-sample mismatch run on the schematic at code 31, 0.5 and 4.0 V, ss_hot
-       (plan, Before layout), then the mc bench.
+     - Partly. ``ledgm size`` holds the offset relation with the folding-source term at code 31 and
+       prints beside it the mirror M9/M10, which the plan's relation leaves out and which is far
+       larger at the sized point (doc/sizing_buf32.md). The 20-sample mismatch run on the schematic
+       at code 31 (plan, Before layout) comes with the mc bench.
    * - R5
      - gm_out / 20 pF about 2 Gm_mid / C_c could not hold within 30 uA with C_c = 1 pF; p2/wu came
        to 0.8 to 1.1.
      - blocks pm_20p, or iq
      - C_c 2 pF, R0 setting Gm_mid, cascoded Miller in the relation.
-     - Nothing yet. The loop bench on the schematic at Vin 2.2 V, code 0, ff_cold and sf_hot (plan,
-       Before layout).
+     - ``ledgm size`` holds the phase-margin relation at ff_cold and sf_hot (two-pole estimate at
+       20 pF, 50.4 degrees at the sized point). The loop bench on the schematic at Vin 2.2 V, code 0,
+       ff_cold and sf_hot is ``test_phase_margin_mid_range_code0`` in ``tests/test_buf32_schematic.py``.
    * - R6
      - The CI budget counted bench CPU minutes only; a full signoff run is about 540 ngspice runs
        per design, about 120 minutes on 2 cores.
@@ -89,9 +96,10 @@ the step of the plan that will.
        switches.
      - stretch only (area)
      - Recorded; a narrower bank only after the bank mismatch term is rechecked.
-     - Recorded by signoff's lvs figures: inpair_n 7098 um2 and inpair_p 7699 um2, each with two
-       banks and their switches, and rgd_bank 2892 um2 alone (``make``, signoff run of buf32). The
-       area row of buf32 is measured once the buffer is drawn.
+     - Recorded by signoff's lvs figures at the sized point (unit 57 um, one unit in R0):
+       inpair_n 9891 um2 and inpair_p 11137 um2, each with two banks and their switches, and
+       rgd_bank 4364 um2 alone (signoff run of buf32, 2026-12-20). The area row of buf32 is measured
+       once the buffer is drawn.
    * - R11
      - rgd_switch_short is caught only if the shorted bit is set in the codes the search finds.
      - the fault may catch nothing

@@ -3,3 +3,4 @@
 __version__ = "0.1.0"
 
 from .panel import Panel  # noqa: E402
+from .sizing import Point, size_buffer  # noqa: E402

@@ -6,12 +6,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import bank, corners, kit, panel, sizes, spice, tables
+from . import bank, benches, corners, kit, panel, sizes, sizing, spice, stepmodel, tables
 from .layout import canvas, devices
 from .schematic import SchematicError
 
 ERRORS = (kit.KitError, sizes.SizesError, SchematicError, devices.DeviceError, canvas.RouteError, bank.BankError,
-          corners.CornerError, spice.SpiceError, tables.TablesError, panel.PanelError)
+          corners.CornerError, spice.SpiceError, tables.TablesError, panel.PanelError, sizing.SizingError,
+          stepmodel.StepModelError, benches.DeckError)
 
 
 def _kit(name):
@@ -85,6 +86,24 @@ def cmd_panel(args):
     print(result.table())
 
 
+def cmd_size(args):
+    chosen = panel.Panel.from_file(args.panel)
+    point = sizing.Point(**{name: value for name, value in (
+        ("i_tail", args.tail_ua), ("boost_ratio", args.boost_ratio), ("cc_pf", args.cc_pf),
+        ("unit_length", args.unit_um), ("r0_units", args.r0_units)) if value is not None})
+    result = sizing.size_buffer(chosen, args.tables, kit=args.kit, point=point, spec=args.spec)
+    print(f"{chosen.summary()}: relations of the design point, each at its worst corner")
+    print(result.table())
+    for relation in result.relations:
+        for note in relation.notes:
+            print(f"  {relation.name}: {note}")
+    if result.misses:
+        names = ", ".join(relation.name for relation in result.misses)
+        raise sizing.SizingError(f"the point misses {names}; nothing written")
+    for name, path in sizing.write(result, chosen, args.out, kit=args.kit, spec=args.spec).items():
+        print(f"{name}: {path}")
+
+
 def cmd_signoff(args):
     config = Path("signoff") / f"{args.design}.toml"
     if not config.is_file():
@@ -140,6 +159,19 @@ def parser():
     line.add_argument("--source-kohm", type=float, help="source resistance of the buffer (kOhm); default: the file's")
     line.add_argument("--json", help="with --charging, also write the table here")
     line.set_defaults(run=cmd_panel)
+
+    size = commands.add_parser("size", help="size the buffer for a panel: sizes, schematic, netlist, bench decks")
+    size.add_argument("panel", help="panel file (TOML)")
+    size.add_argument("--out", default="build/buf32")
+    size.add_argument("--tables", default="build/gmid", help="folder of ledgm tables")
+    size.add_argument("--kit", default="sky130")
+    size.add_argument("--spec", default=str(corners.SPEC), help="limits file whose corners and rows are used")
+    size.add_argument("--tail-ua", type=float, help="quiescent tail current of each pair (uA)")
+    size.add_argument("--boost-ratio", type=float, help="tail boost over the detector's excess current")
+    size.add_argument("--cc-pf", type=float, help="both Miller capacitors together (pF)")
+    size.add_argument("--unit-um", type=float, help="length of one bank unit (um)")
+    size.add_argument("--r0-units", type=int, help="units in the fixed part R0 of each bank")
+    size.set_defaults(run=cmd_size)
 
     run = commands.add_parser("signoff", help="run signoff run signoff/DESIGN.toml")
     run.add_argument("design", nargs="?", default="buf32")

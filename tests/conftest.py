@@ -8,6 +8,8 @@ from ledgm import kit, sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 START = ROOT / "tests" / "cases" / "buf32_start.json"
+# the sizes that make builds the cells from; ledgm size writes them
+SIZED = ROOT / "build" / "buf32" / "sizes.json"
 
 
 @pytest.fixture(scope="session")
@@ -21,15 +23,23 @@ def start():
 
 
 @pytest.fixture(scope="session")
-def built_cells(sky130, start):
+def built():
+    """The sized point, which the cells under build/cells are drawn from."""
+    if not SIZED.is_file():
+        raise FileNotFoundError(f"{SIZED} is missing; run make size (make test does)")
+    return sizes.load(SIZED)
+
+
+@pytest.fixture(scope="session")
+def built_cells(sky130, built):
     """The cells' GDS and netlists under build/cells, drawn now where they are missing."""
     cells = ROOT / "build" / "cells"
     wanted = [cells / f"{name}.{suffix}" for name in ("rgd_bank", "inpair_n", "inpair_p") for suffix in ("gds", "spice")]
     if not all(path.is_file() for path in wanted):
         from ledgm import schematic
         from ledgm.layout import cells as layout
-        schematic.build(start, sky130, cells)
-        layout.build(start, sky130, cells)
+        schematic.build(built, sky130, cells)
+        layout.build(built, sky130, cells)
     return cells
 
 

@@ -33,16 +33,16 @@ def measured(sky130, extracted):
 
 
 @pytest.mark.parametrize("code", [0, 31])
-def test_against_hand_calculation(measured, start, code):
-    assert measured[code] == pytest.approx(hand(start, code), rel=0.05)
+def test_against_hand_calculation(measured, built, code):
+    assert measured[code] == pytest.approx(hand(built, code), rel=0.05)
 
 
-def test_rises_with_code(measured, start):
+def test_rises_with_code(measured, built):
     assert all(upper > lower for lower, upper in zip(measured, measured[1:]))
     # the step is a unit strip less one closed switch (0 to 1), or plus three (15 to 16)
     smallest, largest = bank.steps(measured)
-    assert smallest == pytest.approx(hand(start, 1) - hand(start, 0), rel=0.08)
-    assert largest == pytest.approx(hand(start, 16) - hand(start, 15), rel=0.08)
+    assert smallest == pytest.approx(hand(built, 1) - hand(built, 0), rel=0.08)
+    assert largest == pytest.approx(hand(built, 16) - hand(built, 15), rel=0.08)
 
 
 def test_steps_pick_least_and_greatest_in_either_order():

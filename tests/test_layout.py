@@ -20,10 +20,10 @@ def top_labels(path):
 
 
 @pytest.mark.parametrize("name", ["rgd_bank", "inpair_n", "inpair_p"])
-def test_every_port_is_labelled_on_metal(built_cells, start, name):
+def test_every_port_is_labelled_on_metal(built_cells, built, name):
     top, labels = top_labels(built_cells / f"{name}.gds")
     assert top == name
-    assert labels == set(circuits.cells(start)[name].port_names)
+    assert labels == set(circuits.cells(built)[name].port_names)
 
 
 def test_pair_row_is_common_centroid(built_cells):

@@ -1,0 +1,590 @@
+"""Sizing of the whole buffer from a panel file, the gm/ID tables and the Pelgrom coefficients.
+
+A design point holds the currents, the boost, the Miller capacitance and the bank. Each device gets its
+width from its current and inversion level through the gm/ID tables; the relations of the plan are then
+evaluated at their worst corners, and a point that misses one is refused."""
+
+import json
+import math
+import re
+from dataclasses import asdict, dataclass, field, replace
+from pathlib import Path
+
+from . import buffer, corners, kit as kits, spice, stepmodel, tables
+from .sizes import MOS_W_MIN, RESISTOR_WIDTHS
+
+# the table's longest length; a longer device is a stack of series devices of at most MAX_L each
+TABLE_L = 4.0
+MAX_L = 16.0
+SPEC = corners.SPEC
+STEP_LOAD_OHM = 3e3
+STEP_LOAD_F = 220e-12
+ROW_TIME_S = 3.6e-6
+CHARGE_MIN_PCT = 95.0
+OFFSET_MAX_MV = 10.0
+IQ_MAX_UA = 30.0
+PM_LOAD_F = 20e-12
+PM_MIN_DEG = 45.0
+LONG_ROUTING_KOHM = 1.8
+SHORT_ROUTING_KOHM = 0.3
+
+
+class SizingError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Point:
+    """The design choices; currents in uA, capacitance in pF, lengths in um."""
+    i_ref: float = 1.0          # IBIAS
+    i_tail: float = 1.0         # quiescent tail of each pair
+    i_fold: float = 1.0         # each folding source, the pair's share plus the branch
+    i_bias: float = 0.5         # cascode and class-AB bias branches
+    i_detector: float = 1.0     # tail of each boost detector, the most one direction can add
+    boost_ratio: float = 12.0   # tail boost over the detector's excess
+    share_ratio: float = 20.0   # each folding share over the detector's excess
+    threshold_ratio: float = 3.0
+    i_out: float = 7.0          # quiescent output current, which sizes the output devices
+    i_class_ab: float = 0.25    # each class-AB bias branch
+    replica_ratio: float = 20.0 # output device over its replica in the class-AB bias
+    control_ratio_n: float = 1.0  # class-AB bias diode over the NMOS control device it sets
+    control_ratio_p: float = 6.0  # the same on the PMOS side
+    cc_pf: float = 2.0          # both Miller capacitors together
+    bank_width: float = 0.69
+    unit_length: float = 57.0
+    r0_units: int = 1
+    pair_n: tuple = (30.0, 2.0)
+    pair_p: tuple = (75.0, 2.0)
+
+    def check(self):
+        for name, value in asdict(self).items():
+            values = value if isinstance(value, (tuple, list)) else (value,)
+            for item in values:
+                if isinstance(item, bool) or not isinstance(item, (int, float)) or not math.isfinite(item) \
+                        or item <= 0:
+                    raise SizingError(f"point: {name} must be a positive number, not {value!r}")
+        if self.i_fold <= self.i_tail / 2:
+            raise SizingError(f"point: i_fold ({self.i_fold:g} uA) must exceed half the tail "
+                              f"({self.i_tail / 2:g} uA), or the folding branch carries no current")
+        for name in ("pair_n", "pair_p"):
+            if not isinstance(getattr(self, name), (tuple, list)) or len(getattr(self, name)) != 2:
+                raise SizingError(f"point: {name} must be (width, length) in um, not {getattr(self, name)!r}")
+        if not any(abs(self.bank_width - width) < 1e-9 for width in RESISTOR_WIDTHS):
+            raise SizingError(f"point: bank_width {self.bank_width:g} um is not one the generator draws")
+        if int(self.r0_units) != self.r0_units:
+            raise SizingError(f"point: r0_units must be a whole number, not {self.r0_units!r}")
+        return self
+
+
+# roles: name -> (length, stack, current in uA as a function of the point, gm/ID in 1/V)
+# Inversion levels are the design's: strong inversion where matching or a bias voltage matters, weak
+# inversion for the cascodes, the class-AB control and the output, whose gm counts.
+def _roles(point):
+    ref, tail, fold, bias = point.i_ref, point.i_tail, point.i_fold, point.i_bias
+    branch = fold - tail / 2
+    return {
+        "MB": (4.0, 1, ref, 9.31), "MTN": (4.0, 1, tail, 9.31), "MBN1": (4.0, 1, ref, 9.31),
+        "MBN4": (4.0, 1, fold, 9.31), "MBN2": (4.0, 1, bias, 9.31), "MBN3": (4.0, 1, point.i_class_ab, 9.31),
+        "MTDU": (4.0, 1, point.i_detector, 9.31),
+        "MBP": (4.0, 1, ref, 8.39), "MTP": (4.0, 1, tail, 8.39), "MBP2": (4.0, 1, bias, 8.39),
+        "MBP3": (4.0, 1, point.i_class_ab, 8.39), "MTDD": (4.0, 1, point.i_detector, 8.39),
+        "MPF": (MAX_L, 5, fold, 3.79), "M5": (MAX_L, 5, fold, 3.79), "M6": (MAX_L, 5, fold, 3.79),
+        "MCP": (8.0, 1, bias, 2.7), "MCN": (16.0, 1, bias, 3.28),
+        "M7": (1.0, 1, branch, 19.67), "M8": (1.0, 1, branch, 19.67),
+        "M9": (8.0, 1, fold, 10.0), "M10": (8.0, 1, fold, 10.0),
+        "M20": (1.0, 1, branch, 18.28), "M19": (1.0, 1, branch, 18.49),
+        "MNO": (1.0, 1, point.i_out, 16.48), "MPO": (1.0, 1, point.i_out, 16.81),
+        "MDU1": (8.0, 1, point.i_detector / 2, 4.66), "MDU2": (8.0, 1, point.i_detector / 2, 4.66),
+        "MDD1": (8.0, 1, point.i_detector / 2, 3.79), "MDD2": (8.0, 1, point.i_detector / 2, 3.79),
+        "MPYU": (1.0, 1, point.i_detector / 2, 15.02), "MNYD": (1.0, 1, point.i_detector / 2, 15.37),
+    }
+
+
+# copies of a diode: name -> (diode, ratio as a function of the point)
+def _copies(point):
+    boost, share, threshold = point.boost_ratio, point.share_ratio, point.threshold_ratio
+    replica = point.replica_ratio
+    return {
+        # class-AB loop: replicas of the output devices and of the control devices
+        "MRN1": ("MNO", 1 / replica), "MRP1": ("MPO", 1 / replica),
+        "MRN2": ("M20", point.control_ratio_n), "MRP2": ("M19", point.control_ratio_p), "M14": ("M20", 1.0), "M13": ("M19", 1.0),
+        # the NMOS cascodes, half the PMOS ones, whose weak inversion leaves the width free
+        "M11": ("M7", 0.5), "M12": ("M7", 0.5),
+        "MPXU": ("MPYU", threshold), "MNXD": ("MNYD", threshold),
+        "MPZU": ("MPYU", 1.0), "MNZD": ("MNYD", 1.0),
+        "MPBU": ("MPYU", 1.0), "MLU1": ("MPYU", 1.0), "MLU2": ("MPYU", 1.0), "MPDD": ("MPYU", 1.0),
+        "MNS": ("MNYD", 1.0), "MNBD": ("MNYD", 1.0),
+        "MFAU": ("MPYU", share), "MFBU": ("MPYU", share), "MFAD": ("MPYU", share), "MFBD": ("MPYU", share),
+        "MPTU": ("MPYU", boost), "MPTD": ("MPYU", boost),
+        "MNTU": ("MNYD", boost), "MNTD": ("MNYD", boost),
+    }
+
+
+@dataclass
+class Relation:
+    name: str
+    value: float
+    limit: float
+    unit: str
+    sense: str              # "min" or "max"
+    where: str = ""
+    notes: list = field(default_factory=list)
+
+    @property
+    def margin(self):
+        return self.value - self.limit if self.sense == "min" else self.limit - self.value
+
+    @property
+    def met(self):
+        return self.margin >= 0
+
+    def line(self):
+        bound = ">=" if self.sense == "min" else "<="
+        return (f"{self.name:<16} {self.value:10.3f} {bound} {self.limit:<8g} {self.unit:<7} margin "
+                f"{self.margin:+.3f} {self.unit}  ({self.where})")
+
+
+@dataclass
+class Result:
+    point: Point
+    devices: dict
+    capacitors: dict
+    relations: list
+    passives: dict
+    figures: dict
+
+    @property
+    def misses(self):
+        return [relation for relation in self.relations if not relation.met]
+
+    def table(self):
+        return "\n".join(relation.line() for relation in self.relations)
+
+
+def worst(values, key=lambda item: item):
+    """The least of values by key; ties keep the first. Used for every worst-corner pick."""
+    values = list(values)
+    if not values:
+        raise SizingError("nothing to pick the worst of")
+    for item in values:
+        figure = key(item)
+        if not isinstance(figure, (int, float)) or not math.isfinite(figure):
+            raise SizingError(f"a figure to compare is not a finite number: {item!r}")
+    best = values[0]
+    for item in values[1:]:
+        if key(item) < key(best):
+            best = item
+    return best
+
+
+# device sizes
+
+def _density(lookup, length, gm_id, vds):
+    """Current density (A/um) at gm/ID; past the table's longest length the square law scales it by L."""
+    table_length = min(length, TABLE_L)
+    try:
+        density = lookup.at_gm_id("id", gm_id, table_length, vds)
+    except tables.TablesError as error:
+        raise SizingError(f"{lookup.device}: {error}") from None
+    return density * table_length / length
+
+
+def size_devices(point, lookups):
+    devices = {}
+    vds = {"n": 1.0, "p": 1.0}
+    for name, (length, stack, current, gm_id) in _roles(point).items():
+        kind = buffer.TOPOLOGY[name][0]
+        lookup = lookups[kind]
+        density = _density(lookup, length * stack, gm_id, vds[kind])
+        width = current * 1e-6 / density
+        devices[name] = buffer.Device(_round(max(width, MOS_W_MIN)), length, stack)
+    for name, (diode, ratio) in _copies(point).items():
+        base = devices[diode]
+        devices[name] = buffer.Device(_round(max(base.w * ratio, MOS_W_MIN)), base.l, 1)
+    missing = sorted(set(buffer.TOPOLOGY) - set(devices))
+    if missing:
+        raise SizingError(f"no rule sizes {', '.join(missing)}")
+    return devices
+
+
+def _round(width):
+    return round(width * 20) / 20 if width < 10 else round(width * 2) / 2
+
+
+# passives at each corner, from the kit
+
+LIBRARY = "libs.tech/combined"
+PASSIVE_NAMES = {"nom": "typical", "high": "high", "low": "low"}
+
+
+def corner_header(kit, corner):
+    """The kit's continuous models with the corner's transistors, resistors and capacitors."""
+    root = kit.root / LIBRARY
+    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    for name in (f"parameters_fet_{corner.process}", f"parameters_res_{corner.res}",
+                 f"parameters_cap_{corner.cap}", "models_global", "models_fet", "models_bjt", "models_diodes",
+                 "models_resistors", "models_capacitors"):
+        lines.append(f'.include "{root}/continuous/{name}.spice"')
+    res, cap = PASSIVE_NAMES[corner.res], PASSIVE_NAMES[corner.cap]
+    for name in (f"corners/{corner.process}.spice", f"corners/{corner.process}/specialized_cells.spice",
+                 f"rescap/res_{res}__cap_{cap}.spice", f"rescap/res_{res}__cap_{cap}__lin.spice"):
+        lines.append(f'.include "{root}/{name}"')
+    for line in lines[1:]:
+        path = Path(line.split('"')[1])
+        if not path.is_file():
+            raise SizingError(f"kit {kit.name!r} has no {path}")
+    lines.append(f".temp {corner.temp:g}")
+    return "\n".join(lines)
+
+
+def _passive_job(kit, corner, point, cap_side):
+    width = f"{point.bank_width:.2f}".replace(".", "p")
+    deck = "\n".join([
+        f"* unit resistor and Miller capacitor at {corner.name}",
+        corner_header(kit, corner),
+        "VR r 0 1",
+        f"XR r 0 0 sky130_fd_pr__res_high_po_{width} L={point.unit_length:g} mult=1 m=1",
+        "VC c 0 dc 0 ac 1",
+        f"XC c 0 sky130_fd_pr__cap_mim_m3_1 W={cap_side:g} L={cap_side:g} MF=1 m=1",
+        ".control", "op", "print -1/i(vr)", "ac lin 1 1e6 1e6", "print imag(-i(vc))/(2*pi*1e6)", ".endc", ".end",
+    ]) + "\n"
+
+    def read(folder, stdout):
+        numbers = re.findall(r"^\S+\s*=\s*(\S+)\s*$", stdout, re.M)
+        found = []
+        for value in numbers:
+            try:
+                found.append(float(value))
+            except ValueError:
+                pass
+        if len(found) < 2:
+            raise spice.SpiceError("printed no resistance and capacitance")
+        return {"r_unit": found[0], "c_cap": found[-1]}
+
+    return spice.Job(name=f"passives {corner.name}", deck=deck, read=read)
+
+
+def passives(kit, chosen, point, cap_side, workers=None):
+    jobs = [_passive_job(kit, corner, point, cap_side) for corner in chosen]
+    results = spice.run_jobs(jobs, workers=workers, progress=False)
+    return {corner.name: results[f"passives {corner.name}"] for corner in chosen}
+
+
+def miller_side(point, density_f_um2):
+    """Side of each square Miller capacitor for half of cc_pf, from the kit's capacitance per area."""
+    area = point.cc_pf * 1e-12 / 2 / density_f_um2
+    return round(math.sqrt(area) * 2) / 2
+
+
+# the relations
+
+def _lookups(folder, corner_name):
+    return {"n": tables.Lookup(folder, "nfet_g5v0d10v5", corner_name),
+            "p": tables.Lookup(folder, "pfet_g5v0d10v5", corner_name)}
+
+
+def _pair_device(lookup, width, length, current, vds, vsb):
+    """gm and V_GS of one input device at current (A), from the table."""
+    density = current / width
+    vgs_axis = lookup.axes["vgs"]
+    low, high = float(vgs_axis[1]), float(vgs_axis[-1])
+    for _ in range(80):
+        middle = (low + high) / 2
+        if lookup("id", length, middle, vds, vsb) < density:
+            low = middle
+        else:
+            high = middle
+    vgs = (low + high) / 2
+    return lookup("gm", length, vgs, vds, vsb) * width, vgs
+
+
+def bank_ohms(point, passive, code):
+    units = point.r0_units + code
+    return units * passive["r_unit"]
+
+
+def detector_window(point, devices, lookup):
+    """|INP - INN| where the up detector's excess starts (I1 = threshold_ratio I2) and where it reaches 90 %
+    of its tail current, from the table."""
+    device = devices["MDU1"]
+    tail = point.i_detector * 1e-6
+    ratio = point.threshold_ratio
+
+    def vgs(current):
+        return _vgs_at(lookup, device, current)
+
+    start = vgs(tail * ratio / (ratio + 1)) - vgs(tail / (ratio + 1))
+    second = 0.1 * tail / (ratio + 1)
+    full = vgs(tail - second) - vgs(second)
+    return start, max(full, start + 0.01)
+
+
+def _throttled_vgs(lookup, width, length, ceiling, bank, gate=4.3, head=0.2, vsb=3.0):
+    """V_GS of the device that ends an edge, at the current its bank lets through:
+    I = min(ceiling, (gate - V_GS(I) - head) / R), found by fixed-point iteration."""
+    current = ceiling
+    vgs = 0.0
+    for _ in range(12):
+        _, vgs = _pair_device(lookup, width, length, current, 0.4, vsb)
+        current = min(ceiling, max((gate - vgs - head) / bank, 1e-9))
+    return vgs
+
+
+def step_model(point, lookups, passive, vdd, code, nominal, window=(0.1, 0.3)):
+    """The step model of one corner: the bank, C_c and the devices' voltages from the corner's tables."""
+    n_width, n_length = point.pair_n
+    p_width, p_length = point.pair_p
+    boosted = (point.i_tail + point.i_detector * point.boost_ratio) * 1e-6
+    bank = bank_ohms(point, passive, code)
+    gm, _ = _pair_device(lookups["n"], n_width, n_length, point.i_tail * 0.5e-6, 1.0, 1.0)
+    # the gate that ends each edge carries the tail its bank lets through, with its source near 3 V from the body
+    vgs_n = _throttled_vgs(lookups["n"], n_width, n_length, boosted, bank)
+    vsg_p = _throttled_vgs(lookups["p"], p_width, p_length, boosted, bank, gate=vdd - 0.3)
+    return stepmodel.StepModel(
+        c_c=point.cc_pf * 1e-12, i_tail=point.i_tail * 1e-6, i_boost=point.i_detector * point.boost_ratio * 1e-6,
+        v_on=window[0], v_full=window[1], r_bank=bank_ohms(point, nominal, code), gm=gm, v_gs_n=vgs_n,
+        v_sg_p=vsg_p, v_tail_n=0.2, v_tail_p=0.2, vdd=vdd,
+        res_factor=passive["r_unit"] / nominal["r_unit"], cap_factor=passive["c_cap"] / nominal["c_cap"])
+
+
+def charge_relation(point, models):
+    """Code 0, 1.8 kOhm, both edges, at each corner given; the least rate is the figure."""
+    rates = []
+    for where, model in models.items():
+        rising, falling = stepmodel.rates(model, LONG_ROUTING_KOHM * 1e3, r_load=STEP_LOAD_OHM,
+                                          c_load=STEP_LOAD_F, t_eval=ROW_TIME_S)
+        rates += [(rising, f"{where}, rising"), (falling, f"{where}, falling")]
+    value, where = worst(rates, key=lambda item: item[0])
+    return Relation("charge_rate", value, CHARGE_MIN_PCT, "%", "min", where)
+
+
+def lever_relation(point, pairs):
+    """At each corner, the short channel at code 31 must charge no faster than the long one at code 0.
+
+    pairs: {where: (model at code 0, model at code 31)}. The figure is the least gap, in points."""
+    gaps = []
+    for where, (fast, slow) in pairs.items():
+        reference = stepmodel.rates(fast, LONG_ROUTING_KOHM * 1e3, r_load=STEP_LOAD_OHM, c_load=STEP_LOAD_F,
+                                    t_eval=ROW_TIME_S)
+        throttled = stepmodel.rates(slow, SHORT_ROUTING_KOHM * 1e3, r_load=STEP_LOAD_OHM, c_load=STEP_LOAD_F,
+                                    t_eval=ROW_TIME_S)
+        for edge, ref, short in zip(("rising", "falling"), reference, throttled):
+            gaps.append((ref - short, f"{where}, {edge}"))
+    value, where = worst(gaps, key=lambda item: item[0])
+    return Relation("lever", value, 0.0, "points", "min", where)
+
+
+def range_relation(point, lookups, passive, vdd, where):
+    """The input range where both pairs work at code 31: the P pair's top less the N pair's bottom."""
+    n_width, n_length = point.pair_n
+    p_width, p_length = point.pair_p
+    half = point.i_tail * 0.5e-6
+    drop = half * bank_ohms(point, passive, 31)
+    head = 0.2
+    _, vgs_n = _pair_device(lookups["n"], n_width, n_length, half, 1.0, drop + head)
+    _, vsg_p = _pair_device(lookups["p"], p_width, p_length, half, 1.0, drop + head)
+    bottom = vgs_n + drop + head
+    top = vdd - head - drop - vsg_p
+    relation = Relation("common_range", top - bottom, 0.0, "V", "min", where)
+    relation.notes.append(f"N pair from {bottom:.2f} V, P pair up to {top:.2f} V, V_drop {drop:.2f} V at code 31")
+    return relation
+
+
+def sigma_current(lookup, device, current_a, a_vt_mv_um):
+    """Relative current mismatch of one device, A_VT / sqrt(WL) times gm/ID, from the table."""
+    length = device.l * device.stack
+    area = device.w * length
+    gm_id = lookup("gm/id", min(length, TABLE_L), _vgs_at(lookup, device, current_a), 1.0)
+    return a_vt_mv_um * 1e-3 / math.sqrt(area) * gm_id
+
+
+def _vgs_at(lookup, device, current_a):
+    length = device.l * device.stack
+    table_length = min(length, TABLE_L)
+    density = current_a / device.w * length / table_length
+    axis = lookup.axes["vgs"]
+    low, high = float(axis[1]), float(axis[-1])
+    for _ in range(80):
+        middle = (low + high) / 2
+        if lookup("id", table_length, middle, 1.0) < density:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
+def offset_relation(point, devices, lookups, passive, pelgrom, where):
+    """3 sigma of the offset at code 31 by the plan's relation: the pair, the bank over V_drop and the two
+    folding sources over the whole degeneration. The mirror is printed beside it; the plan's relation
+    leaves it out."""
+    a_vt = {"n": pelgrom["nfet_g5v0d10v5"], "p": pelgrom["pfet_g5v0d10v5"]}
+    n_width, n_length = point.pair_n
+    p_width, p_length = point.pair_p
+    pair = max(math.sqrt(2) * a_vt["n"] / math.sqrt(n_width * n_length),
+               math.sqrt(2) * a_vt["p"] / math.sqrt(p_width * p_length))
+    half = point.i_tail * 0.5e-6
+    gm, _ = _pair_device(lookups["n"], n_width, n_length, half, 1.0, 1.0)
+    bank = bank_ohms(point, passive, 31)
+    units = point.r0_units + 31
+    unit_area = point.bank_width * point.unit_length
+    sigma_bank = math.sqrt(2) * pelgrom["res_high_po"] / 100 / math.sqrt(unit_area * units)
+    drop = half * bank
+    degeneration = 1 / gm + bank
+    fold = sigma_current(lookups["p"], devices["M5"], point.i_fold * 1e-6, a_vt["p"])
+    mirror = sigma_current(lookups["n"], devices["M9"], point.i_fold * 1e-6, a_vt["n"])
+    fold_mv = fold * point.i_fold * 1e-6 * degeneration * 1e3
+    mirror_mv = mirror * point.i_fold * 1e-6 * degeneration * 1e3
+    total = math.sqrt(pair ** 2 + (sigma_bank * drop * 1e3) ** 2 + 2 * fold_mv ** 2)
+    relation = Relation("offset_code31", 3 * total, OFFSET_MAX_MV, "mV", "max", where)
+    relation.notes.append(f"1 sigma: pair {pair:.2f} mV, bank {sigma_bank * drop * 1e3:.2f} mV, each folding "
+                          f"source {fold_mv:.2f} mV ({100 * fold:.3f} %) over {degeneration / 1e3:.0f} kOhm")
+    with_mirror = math.sqrt(total ** 2 + 2 * mirror_mv ** 2)
+    relation.notes.append(f"the mirror M9/M10, outside the plan's relation: {mirror_mv:.2f} mV each "
+                          f"({100 * mirror:.2f} %); with it 3 sigma would be {3 * with_mirror:.1f} mV")
+    return relation
+
+
+def phase_relation(point, devices, lookups_at, passives_at):
+    """Phase margin of the two-pole estimate at 20 pF, code 0, middle of the range: unity gain at
+    Gm_mid / C_c with Gm_mid twice a pair's Gm, second pole at gm_out / 20 pF. Cascoded Miller compensation
+    puts the second pole higher than this, so the estimate is a lower bound. The figure is the least."""
+    margins = []
+    for where, lookups in lookups_at.items():
+        current = point.i_out * 1e-6
+        gm_out = 0.0
+        for name, kind in (("MNO", "n"), ("MPO", "p")):
+            device = devices[name]
+            gm_out += lookups[kind]("gm/id", device.l, _vgs_at(lookups[kind], device, current), 2.0) * current
+        n_width, n_length = point.pair_n
+        gm, _ = _pair_device(lookups["n"], n_width, n_length, point.i_tail * 0.5e-6, 1.0, 1.0)
+        gm_mid = 2 / (1 / gm + point.r0_units * passives_at[where]["r_unit"])
+        unity = gm_mid / (point.cc_pf * 1e-12 * passives_at[where]["c_cap"] / passives_at["tt"]["c_cap"])
+        second = gm_out / PM_LOAD_F
+        margins.append((90 - math.degrees(math.atan(unity / second)), where))
+    value, where = worst(margins, key=lambda item: item[0])
+    return Relation("phase_margin", value, PM_MIN_DEG, "deg", "min", f"{where}, code 0, 20 pF")
+
+
+def supply_relation(point):
+    """The quiescent currents drawn from VDD: IBIAS and the PMOS reference, the folding reference and both
+    folding sources, the cascode and class-AB bias branches, the P tail (the N tail is fed through the
+    folding sources), both detector tails and the output."""
+    total = (2 * point.i_ref + 3 * point.i_fold + 2 * point.i_bias + 2 * point.i_class_ab + point.i_tail
+             + 2 * point.i_detector + point.i_out)
+    return Relation("supply_current", total, IQ_MAX_UA, "uA", "max", "sum at the design currents")
+
+
+# the whole sizing
+
+def _pelgrom(folder):
+    path = Path(folder) / "mismatch.json"
+    if not path.is_file():
+        raise SizingError(f"{path}: no Pelgrom coefficients (run ledgm tables with its mismatch runs)")
+    try:
+        record = json.loads(path.read_text())
+        devices = record["devices"]
+        found = {"nfet_g5v0d10v5": float(devices["nfet_g5v0d10v5"]["A_VT"]["fit"]),
+                 "pfet_g5v0d10v5": float(devices["pfet_g5v0d10v5"]["A_VT"]["fit"]),
+                 "res_high_po": float(devices["res_high_po_0p69"]["A_R"]["fit"])}
+    except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{path}: garbled or incomplete ({type(error).__name__}: {error})") from None
+    for name, value in found.items():
+        if not math.isfinite(value) or value <= 0:
+            raise SizingError(f"{path}: the Pelgrom coefficient of {name} is {value!r}, not a positive number")
+    return found
+
+
+def size_buffer(panel, tables_folder="build/gmid", kit="sky130", point=None, spec=SPEC, workers=None):
+    """Size the buffer for a panel. Returns a Result; misses are listed in Result.misses."""
+    process = kit if isinstance(kit, kits.Kit) else kits.Kit(kit)
+    point = (point or Point()).check()
+    known = {corner.name: corner for corner in corners.load(spec)}
+    needed = ("tt", "ss_hot", "ss_cold", "ff_cold", "sf_hot")
+    absent = [name for name in needed if name not in known]
+    if absent:
+        raise SizingError(f"{spec}: no corner {', '.join(absent)}")
+    if abs(panel.row_time_us * 1e-6 - ROW_TIME_S) > 1e-12:
+        raise SizingError(f"{panel.name}: a row time of {panel.row_time_us:g} us; the 32-inch relations hold "
+                          f"for {ROW_TIME_S * 1e6:g} us")
+    lookups = {name: _lookups(tables_folder, name) for name in needed}
+    pelgrom = _pelgrom(tables_folder)
+    devices = size_devices(point, lookups["tt"])
+    nominal_density = _cap_density(process, known["tt"], point, workers)
+    side = miller_side(point, nominal_density)
+    capacitors = {name: (side, side) for name in buffer.CAPACITORS}
+    found = passives(process, [known[name] for name in needed], point, side, workers=workers)
+    nominal = found["tt"]
+
+    window = detector_window(point, devices, lookups["tt"]["n"])
+
+    def model(corner_name, vdd, code):
+        return step_model(point, lookups[corner_name], found[corner_name], vdd, code, nominal, window)
+
+    relations = [
+        charge_relation(point, {f"{name}, 4.75 V": model(name, 4.75, 0) for name in ("ss_hot", "ss_cold")}),
+        lever_relation(point, {f"ff_cold, {vdd:g} V": (model("ff_cold", vdd, 0), model("ff_cold", vdd, 31))
+                               for vdd in (4.75, 5.25)}),
+        range_relation(point, lookups["ss_cold"], found["ss_cold"], 4.75, "ss_cold, 4.75 V"),
+        offset_relation(point, devices, lookups["tt"], nominal, pelgrom, "tt, code 31"),
+        phase_relation(point, devices, {name: lookups[name] for name in ("ff_cold", "sf_hot")}, found),
+        supply_relation(point),
+    ]
+    figures = {"miller_side_um": side, "r_unit_tt_ohm": nominal["r_unit"], "c_miller_tt_f": nominal["c_cap"],
+               "r_code0_tt_ohm": bank_ohms(point, nominal, 0), "r_code31_tt_ohm": bank_ohms(point, nominal, 31),
+               "boost_window_v": list(window)}
+    return Result(point, devices, capacitors, relations, found, figures)
+
+
+def _cap_density(kit, corner, point, workers):
+    probe = 20.0
+    found = passives(kit, [corner], point, probe, workers=workers)[corner.name]
+    return found["c_cap"] / probe ** 2
+
+
+def sizes_record(result, panel, kit_name="sky130"):
+    """The sizes file: the cells' sections as the layout reads them, and the whole buffer."""
+    point = result.point
+    n_width, n_length = point.pair_n
+    p_width, p_length = point.pair_p
+    devices = result.devices
+    record = {
+        "design": "buf32",
+        "kit": kit_name,
+        "note": f"written by ledgm size for {panel.name}",
+        "bank": {
+            "width_um": point.bank_width, "unit_length_um": point.unit_length, "r0_units": int(point.r0_units),
+            "bits": 5,
+            "switch_n": {"w_um": 2.0, "l_um": 0.5}, "switch_p": {"w_um": 4.0, "l_um": 0.5},
+            "inverter_n": {"w_um": 1.0, "l_um": 0.5}, "inverter_p": {"w_um": 2.0, "l_um": 0.5},
+        },
+        "inpair_n": {"w_um": n_width, "l_um": n_length, "units": 2, "fingers": 2},
+        "inpair_p": {"w_um": p_width, "l_um": p_length, "units": 2, "fingers": 2},
+        "buffer": {
+            "devices": {name: {"w_um": device.w, "l_um": device.l, "stack": device.stack}
+                        for name, device in devices.items()},
+            "capacitors": {name: {"w_um": w, "l_um": l} for name, (w, l) in result.capacitors.items()},
+        },
+        "point": asdict(point),
+        "relations": [{"name": r.name, "value": r.value, "limit": r.limit, "unit": r.unit, "sense": r.sense,
+                       "margin": r.margin, "where": r.where, "notes": r.notes} for r in result.relations],
+        "figures": result.figures,
+    }
+    return record
+
+
+def write(result, panel, out, kit="sky130", spec=SPEC):
+    """sizes.json, the cells and buf32 (schematics and netlist) and the bench decks, into out."""
+    from . import benches, schematic, sizes
+    if result.misses:
+        raise SizingError("the point misses " + ", ".join(f"{r.name} ({r.margin:+.3f} {r.unit})"
+                                                           for r in result.misses))
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    process = kit if isinstance(kit, kits.Kit) else kits.Kit(kit)
+    record = sizes_record(result, panel, process.name)
+    path = out / "sizes.json"
+    tables.publish(path, lambda temporary: temporary.write_text(json.dumps(record, indent=1) + "\n"))
+    parsed = sizes.load(path)
+    netlist = schematic.build_buffer(parsed, process, out)
+    decks = benches.write_decks(out, limits=spec)
+    return {"sizes": path, "netlist": netlist, **{name: deck for name, deck in zip(benches.DECKS, decks)}}

@@ -7,11 +7,13 @@ Compensation of Non-Uniform Routing-Line Resistances in Ultra-Thin Panel Bezel" 
 III-A). A 5-bit code per channel slows the channels with short bezel routing so that every pixel
 charges at the rate of the channel with the longest line.
 
-Today the repository builds the cells that make this buffer what it is: the degeneration bank
-`rgd_bank` and the two common-centroid input pairs `inpair_n` and `inpair_p`, each pair with its
-two banks. It also sweeps the gm/ID tables and Pelgrom coefficients from which the buffer will be
-sized, and reads panel files into the charging rate of each channel. The rest of the buffer, the
-benches and the sizing steps are open items in [signoff/pending](signoff/pending).
+Today the repository sizes the whole buffer for the 32-inch panel from its gm/ID tables and
+Pelgrom coefficients (`ledgm size`, doc/sizing_buf32.md), writes its transistor-level schematic and
+the dc and loop benches, and signs off those benches on the schematic. The cells that make the
+buffer what it is are drawn: the degeneration bank `rgd_bank` and the two common-centroid input
+pairs `inpair_n` and `inpair_p`, each pair with its two banks. It also reads panel files into the
+charging rate of each channel. The buffer's layout, the charge and mismatch benches and the trim
+are open items in [signoff/pending](signoff/pending).
 
 ## Two commands
 
@@ -20,9 +22,10 @@ On a fresh clone, on a machine with the SKY130 kit under `$PDK_ROOT`:
     make          # set up, draw the cells and sign them off
     make test     # set up and run the tests
 
-`make` creates `.venv`, writes the xschem schematics and netlists, draws the layouts, runs
-`signoff run signoff/buf32.toml`, measures R(code) of the bank on its extracted netlist, sweeps
-the gm/ID tables into `build/gmid` and writes the charging rates of both panels into `build/panel`.
+`make` creates `.venv`, sweeps the gm/ID tables into `build/gmid`, sizes the buffer into
+`build/buf32`, writes the cells' xschem schematics and netlists, draws their layouts, runs
+`signoff run signoff/buf32.toml`, measures R(code) of the bank on its extracted netlist and writes
+the charging rates of both panels into `build/panel`.
 
 ## Tools the project needs
 
@@ -47,15 +50,17 @@ that everything that failed stands in `signoff/pending` with its reason.
 | `ledgm bank build/extracted/rgd_bank.spice` | R(code) for all 32 codes at tt from the extracted netlist |
 | `ledgm tables --out build/gmid` | gm/ID tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at the six corners, and mismatch.json (doc/tables.md) |
 | `ledgm panel PANEL.toml --charging` | charging rate of each channel, lumped, distributed and Elmore, and the spread (doc/panel.md) |
+| `ledgm size PANEL.toml --out build/buf32` | sizes.json, the schematics and netlist of buf32 and its bench decks; each design relation's margin, and a refusal naming the relation a point misses (doc/sizing_buf32.md) |
 | `ledgm signoff buf32` | `signoff run signoff/buf32.toml` |
 
 `make bench-tables` times a full `ledgm tables` run into doc/benchmarks.md, and
 `make tables-accuracy` compares the lookup with direct operating points into doc/tables.md.
-The sizes file holds the device sizes; `tests/cases/buf32_start.json` is the plan's start point
-until `ledgm size` exists. A missing, zero or negative size stops the command with the field's
+The sizes file holds the device sizes. `make` builds the cells from `build/buf32/sizes.json`,
+which `ledgm size` writes; `tests/cases/buf32_start.json` is the plan's start point, kept for the
+cells' tests. A missing, zero or negative size stops the command with the field's
 name, before anything is written. The same steps are a Python API (`ledgm.sizes.load`,
 `ledgm.schematic.build`, `ledgm.layout.cells.build`, `ledgm.bank.measure`, `ledgm.tables.build`,
-`ledgm.tables.Lookup`, `ledgm.Panel`).
+`ledgm.tables.Lookup`, `ledgm.Panel`, `ledgm.size_buffer`).
 
 ## Specification
 
