@@ -1,13 +1,13 @@
 """Bench decks of the buffer, written from templates/ with the loads and input levels of the locked rows."""
 
 import re
-import tomllib
 from pathlib import Path
 
+from . import corners
 from .tables import publish
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
-SPEC = Path("signoff/buf32.limits.toml")
+SPEC = corners.SPEC
 DECKS = ("dc", "loop")
 BITS = 5
 
@@ -74,12 +74,10 @@ READERS = {
 def rows(limits=SPEC):
     """{figure: about} of every [[spec]] row of a limits file."""
     path = Path(limits)
-    if not path.is_file():
-        raise DeckError(f"{path}: no such limits file (run ledgm from the project's root or give --spec)")
     try:
-        spec = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise DeckError(f"{path}: not TOML ({error})") from None
+        spec = corners.read(path)
+    except corners.CornerError as error:
+        raise DeckError(str(error)) from None
     entries = spec.get("spec", [])
     if not isinstance(entries, list):
         raise DeckError(f"{path}: spec is not a list of [[spec]] rows")

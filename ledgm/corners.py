@@ -22,14 +22,20 @@ class Corner:
     cap: str = "nom"
 
 
-def load(path=SPEC):
+def read(path=SPEC):
+    """A limits file as a dictionary."""
     path = Path(path)
     if not path.is_file():
         raise CornerError(f"{path}: no such limits file (run ledgm from the project's root or give --spec)")
     try:
-        spec = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise CornerError(f"{path}: not TOML ({error})") from None
+
+
+def load(path=SPEC):
+    path = Path(path)
+    spec = read(path)
     entries = spec.get("corner")
     if not isinstance(entries, list) or not entries:
         raise CornerError(f"{path}: no [[corner]] entries")

@@ -7,7 +7,7 @@ evaluated at their worst corners, and a point that misses one is refused."""
 import json
 import math
 import re
-from dataclasses import asdict, dataclass, field, replace
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
 from . import buffer, corners, kit as kits, spice, stepmodel, tables
@@ -16,6 +16,8 @@ from .sizes import MOS_W_MIN, RESISTOR_WIDTHS
 # the table's longest length; a longer device is a stack of series devices of at most MAX_L each
 TABLE_L = 4.0
 MAX_L = 16.0
+# |V_DS| at which every width is looked up
+SIZING_VDS = 1.0
 SPEC = corners.SPEC
 STEP_LOAD_OHM = 3e3
 STEP_LOAD_F = 220e-12
@@ -191,11 +193,9 @@ def _density(lookup, length, gm_id, vds):
 
 def size_devices(point, lookups):
     devices = {}
-    vds = {"n": 1.0, "p": 1.0}
     for name, (length, stack, current, gm_id) in _roles(point).items():
         kind = buffer.TOPOLOGY[name][0]
-        lookup = lookups[kind]
-        density = _density(lookup, length * stack, gm_id, vds[kind])
+        density = _density(lookups[kind], length * stack, gm_id, SIZING_VDS)
         width = current * 1e-6 / density
         devices[name] = buffer.Device(_round(max(width, MOS_W_MIN)), length, stack)
     for name, (diode, ratio) in _copies(point).items():

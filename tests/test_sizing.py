@@ -299,7 +299,7 @@ def test_bad_buffer_section(shared, panel, change, message):
         sizes.parse(record)
 
 
-# 5. the device sizing by hand
+# device widths against I / J from the table
 
 @pytest.mark.parametrize("name, current, gm_id, length", [("MB", 1.0, 9.31, 4.0), ("MPF", 1.0, 3.79, 80.0)])
 def test_width_by_hand(shared, lookups, name, current, gm_id, length):
