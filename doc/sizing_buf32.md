@@ -35,7 +35,7 @@ boost on at code 31 (see Attempts below).
 The up detector drives the shares and the P tail boost directly from its PMOS diode, and the N tail
 boost through one more mirror (BNS). Two PMOS diodes (MLU1, MLU2) sit between MPBU and the NMOS diode
 MNS. Without them MPBU sees about 4 V from source to drain, and the kit's PMOS then adds impact
-ionisation current to its drain: a 0.5 uA copy delivered 2.4 uA in an operating point at 5.25 V, which
+ionisation current to its drain: a 0.5 uA copy delivered 2.4 uA in an operating point at sf_hot, 5.25 V, which
 made the boost four times too large.
 
 ## Design point
@@ -61,9 +61,9 @@ mismatch is the largest term of the offset relation at code 31. The tail is half
 boost carries the slewing. R0 is one unit instead of three, because with 1 uA tails 1/gm is already
 about 100 kOhm and the step model put the code-0 rate below 95 % at ss_hot with three. The unit is
 twice the plan's length: with 49.875 um the short channel at code 31 still charged 0.19 points faster
-than the long one at code 0 on the rising edge at ff_cold, 5.25 V, in a transient of the schematic,
-although the step model gave the lever 6 points. With 57 um the transient gave 94.99 % against
-95.75 %.
+than the long one at code 0 on the rising edge at ff_cold, 5.25 V, in a transient of the sized netlist
+(scratch run), although the step model gave the lever 6 points. With 57 um the same transient gave
+94.99 % against 95.75 %.
 
 ## Relations
 
