@@ -283,18 +283,22 @@ def _lookups(folder, corner_name):
             "p": tables.Lookup(folder, "pfet_g5v0d10v5", corner_name)}
 
 
-def _pair_device(lookup, width, length, current, vds, vsb):
-    """gm and V_GS of one input device at current (A), from the table."""
-    density = current / width
-    vgs_axis = lookup.axes["vgs"]
-    low, high = float(vgs_axis[1]), float(vgs_axis[-1])
+def _vgs_for(lookup, length, density, vds, vsb=0.0):
+    """|V_GS| at which the table gives current density (A/um), by bisection over the table's V_GS axis."""
+    axis = lookup.axes["vgs"]
+    low, high = float(axis[1]), float(axis[-1])
     for _ in range(80):
         middle = (low + high) / 2
         if lookup("id", length, middle, vds, vsb) < density:
             low = middle
         else:
             high = middle
-    vgs = (low + high) / 2
+    return (low + high) / 2
+
+
+def _pair_device(lookup, width, length, current, vds, vsb):
+    """gm and V_GS of one input device at current (A), from the table."""
+    vgs = _vgs_for(lookup, length, current / width, vds, vsb)
     return lookup("gm", length, vgs, vds, vsb) * width, vgs
 
 
@@ -401,16 +405,7 @@ def sigma_current(lookup, device, current_a, a_vt_mv_um):
 def _vgs_at(lookup, device, current_a):
     length = device.l * device.stack
     table_length = min(length, TABLE_L)
-    density = current_a / device.w * length / table_length
-    axis = lookup.axes["vgs"]
-    low, high = float(axis[1]), float(axis[-1])
-    for _ in range(80):
-        middle = (low + high) / 2
-        if lookup("id", table_length, middle, 1.0) < density:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    return _vgs_for(lookup, table_length, current_a / device.w * length / table_length, 1.0)
 
 
 def offset_relation(point, devices, lookups, passive, pelgrom, where):
