@@ -8,8 +8,12 @@ from .tables import publish
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 SPEC = corners.SPEC
-DECKS = ("dc", "loop")
+# the project's own rows stand beside the locked include in the sign-off configuration
+CONFIG = Path("signoff/buf32.toml")
+DECKS = ("dc", "loop", "charge", "mc", "rout")
 BITS = 5
+# figures that a bench prints for characterisation only; no row judges them
+UNJUDGED = {"rout": ("rout_ohm", "rout_dc_ohm")}
 
 PLACEHOLDER = re.compile(r"\{\{\s*([\w.]+)\s*\}\}")
 PRINTED = re.compile(r"^\s*print\s+(\w+)\s*$", re.M | re.I)
@@ -43,12 +47,56 @@ def _levels(about):
 
 
 def _load(about):
-    match = re.match(rf"(?:({NUMBER}) (k?)Ohm in series with )?({NUMBER}) ([pn])F on the output", about)
+    """(ohms, farads) of a load on the output, or of the panel load behind a routing line."""
+    match = re.match(rf"(?:({NUMBER}) (k?)Ohm in series with )?({NUMBER}) ([pn])F on the output", about) \
+        or re.search(rf"(?:with|and) ({NUMBER}) (k?)Ohm (?:and|into) ({NUMBER}) ([pn])F", about)
     if not match:
         return None
     ohms, kilo, farads, prefix = match.groups()
     ohms = float(ohms) * (1e3 if kilo else 1) if ohms else DIRECT_OHMS
     return ohms, float(farads) * {"p": 1e-12, "n": 1e-9}[prefix]
+
+
+def _routing(about):
+    """The routing lines in Ohm, the longest first, from 'over R_Routing A, B and C kOhm'."""
+    match = re.search(rf"over R_Routing ((?:{NUMBER}, )*{NUMBER} and {NUMBER}) kOhm", about)
+    if not match:
+        return None
+    lines = sorted((float(value) * 1e3 for value in re.findall(NUMBER, match.group(1))), reverse=True)
+    return " ".join(_number(value) for value in lines)
+
+
+def _line(about):
+    """The one routing line of a row 'through R kOhm and ...', in Ohm."""
+    match = re.search(rf"through ({NUMBER}) kOhm and", about)
+    return match and _number(float(match.group(1)) * 1e3)
+
+
+def _time(about):
+    match = re.search(rf"at ({NUMBER}) us\b", about)
+    return match and _number(float(match.group(1)) * 1e-6)
+
+
+def _low(about):
+    match = re.search(rf"between ({NUMBER}) and ({NUMBER}) V", about)
+    return match and match.group(1)
+
+
+def _high(about):
+    match = re.search(rf"between ({NUMBER}) and ({NUMBER}) V", about)
+    return match and match.group(2)
+
+
+def _level(about):
+    match = re.search(rf"at Vin ({NUMBER}) V\b", about)
+    return match and match.group(1)
+
+
+def _code(about):
+    match = re.search(r"both R_GD codes at (\d+)\b", about)
+    if not match or int(match.group(1)) >= 2 ** BITS:
+        return None
+    return match.group(1)
 
 
 def _ohms(about):
@@ -68,28 +116,54 @@ READERS = {
     "levels": (_levels, "input levels 'at Vin A, B and C V'"),
     "ohms": (_ohms, "a load 'C pF on the output' or 'R kOhm in series with C pF on the output'"),
     "farads": (_farads, "a load 'C pF on the output' or 'R kOhm in series with C pF on the output'"),
+    "routing": (_routing, "routing lines 'over R_Routing A, B and C kOhm'"),
+    "line": (_line, "a routing line 'through R kOhm and'"),
+    "time": (_time, "a time 'at T us'"),
+    "low": (_low, "a step 'between A and B V'"),
+    "high": (_high, "a step 'between A and B V'"),
+    "level": (_level, "an input level 'at Vin A V'"),
+    "code": (_code, "a code 'both R_GD codes at C'"),
 }
 
 
-def rows(limits=SPEC):
-    """{figure: about} of every [[spec]] row of a limits file."""
-    path = Path(limits)
-    try:
-        spec = corners.read(path)
-    except corners.CornerError as error:
-        raise DeckError(str(error)) from None
-    entries = spec.get("spec", [])
-    if not isinstance(entries, list):
-        raise DeckError(f"{path}: spec is not a list of [[spec]] rows")
-    return {str(entry["figure"]): str(entry.get("about", ""))
-            for entry in entries if isinstance(entry, dict) and "figure" in entry}
+def rows(limits=SPEC, own=CONFIG):
+    """{figure: about} of every [[spec]] row of a limits file and of the configuration's own rows."""
+    found = {}
+    for path in (Path(limits), Path(own)):
+        try:
+            spec = corners.read(path)
+        except corners.CornerError as error:
+            raise DeckError(str(error)) from None
+        entries = spec.get("spec", [])
+        if not isinstance(entries, list):
+            raise DeckError(f"{path}: spec is not a list of [[spec]] rows")
+        found |= {str(entry["figure"]): str(entry.get("about", ""))
+                  for entry in entries if isinstance(entry, dict) and "figure" in entry}
+    return found
 
 
-def render(name, found, templates=TEMPLATES, limits=SPEC):
+def _same_load(found, limits):
+    """The charge deck's reference line and load come from two rows, which must agree."""
+    rate, spread = found.get("charge.rate_pct"), found.get("charge.spread_ratio")
+    if rate is None or spread is None:
+        return
+    routing = _routing(spread)
+    if _line(rate) and routing and _line(rate) != routing.split()[0]:
+        raise DeckError(f"{limits}: charge.rate_pct runs on {_line(rate)} Ohm, but the longest line of "
+                        f"charge.spread_ratio is {routing.split()[0]} Ohm")
+    for read, what in ((_load, "load"), (_time, "time")):
+        if read(rate) and read(spread) and read(rate) != read(spread):
+            raise DeckError(f"{limits}: charge.rate_pct and charge.spread_ratio state different {what}s")
+
+
+def render(name, found, templates=TEMPLATES, limits=SPEC, overrides=None):
     """The deck of bench `name` from templates/NAME.sp; found is rows(limits).
 
     The figures are the names of the template's print lines, and each must be the figure NAME.FIGURE of
-    a row. {{FIGURE.KEY}} is read from the about text of that row and {{codes}} lists every code."""
+    a row, or one of the characterisation figures that no row judges (UNJUDGED). {{FIGURE.KEY}} is read
+    from the about text of that row, {{BENCH.FIGURE.KEY}} from a row of another bench, and {{codes}}
+    lists every code. overrides {KEY: text} fills a placeholder with the caller's own value (ledgm trim
+    gives its routing lines)."""
     template = Path(templates) / f"{name}.sp"
     if not template.is_file():
         raise DeckError(f"{template}: no such template")
@@ -99,24 +173,30 @@ def render(name, found, templates=TEMPLATES, limits=SPEC):
     if not printed:
         raise DeckError(f"{template}: prints no figure")
     for figure in printed:
-        if f"{name}.{figure}" not in found:
+        if f"{name}.{figure}" not in found and figure not in UNJUDGED.get(name, ()):
             raise DeckError(f"{template} prints {name}.{figure}, but no row of {limits} has that figure")
 
     def fill(match):
         key = match.group(1)
         if key == "codes":
             return " ".join(str(code) for code in range(2 ** BITS))
+        if overrides and key in overrides:
+            return overrides[key]
         figure, _, part = key.rpartition(".")
-        if not figure or part not in READERS:
+        if not figure or part not in READERS or figure.count(".") > 1:
             raise DeckError(f"{template}: unknown placeholder {{{{{key}}}}}")
-        if f"{name}.{figure}" not in found:
-            raise DeckError(f"{template} reads {name}.{figure}, but no row of {limits} has that figure")
+        figure = figure if "." in figure else f"{name}.{figure}"
+        if figure not in found:
+            raise DeckError(f"{template} reads {figure}, but no row of {limits} has that figure")
         read, wanted = READERS[part]
-        value = read(found[f"{name}.{figure}"])
+        value = read(found[figure])
         if not value:
-            raise DeckError(f"{limits}: the row of {name}.{figure} does not state {wanted}")
+            raise DeckError(f"{limits}: the row of {figure} does not state {wanted}")
         return value
 
+    unused = sorted(set(overrides or ()) - set(PLACEHOLDER.findall(text)))
+    if unused:
+        raise DeckError(f"{template} has no placeholder {', '.join(unused)}")
     body = PLACEHOLDER.sub(fill, text)
     if "{{" in body or "}}" in body:
         raise DeckError(f"{template}: a placeholder is not closed or holds more than a name")
@@ -124,9 +204,10 @@ def render(name, found, templates=TEMPLATES, limits=SPEC):
     return f"{title}\n* written by ledgm.benches from templates/{name}.sp\n{rest}"
 
 
-def write_decks(out, limits=SPEC, templates=TEMPLATES, names=DECKS):
+def write_decks(out, limits=SPEC, templates=TEMPLATES, names=DECKS, own=CONFIG):
     """Render every deck and write them into out; nothing is written unless all of them render."""
-    found = rows(limits)
+    found = rows(limits, own)
+    _same_load(found, limits)
     decks = {name: render(name, found, templates, limits) for name in names}
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)

@@ -9,7 +9,13 @@ import pytest
 from ledgm import benches, spice
 
 SPEC = benches.SPEC
-FIGURES = {"dc": ["error_mv", "iq_ua"], "loop": ["pm_20p_deg", "pm_220p_deg"]}
+ROOT_CONFIG = benches.CONFIG
+FIGURES = {"dc": ["error_mv", "iq_ua"], "loop": ["pm_20p_deg", "pm_220p_deg"],
+           "charge": ["rate_pct", "spread_ratio", "spread_trimmed_pts", "code_monotonic"],
+           "mc": [f"offset_{level}_code{code}_mv" for code in (0, 31) for level in ("low", "mid", "high")]
+           + ["offset_trimmed_mv"]}
+# figures of the project's own rows and characterisation figures, which the locked file does not hold
+OWN = {"charge": ["rate_monotonic"], "rout": ["rout_dc_ohm", "rout_ohm"]}
 
 # A behavioural buffer: gain GM * R1 with a pole at R1 C1 and an output resistance ROUT, so that the
 # loads move the phase margin. 10 uA in RQ at 5 V, and 0.05 uA more for each step of the code.
@@ -78,17 +84,23 @@ def decks(tmp_path):
 
 
 def test_decks_carry_every_figure(tmp_path, decks):
-    assert [path.name for path in decks] == ["dc.sp", "loop.sp"]
-    assert sorted(path.name for path in (tmp_path / "decks").iterdir()) == ["dc.sp", "loop.sp"]
+    names = ["dc.sp", "loop.sp", "charge.sp", "mc.sp", "rout.sp"]
+    assert [path.name for path in decks] == names
+    assert sorted(path.name for path in (tmp_path / "decks").iterdir()) == sorted(names)
     locked = {row["figure"] for row in tomllib.loads(SPEC.read_text())["spec"]}
     for path in decks:
         text = path.read_text()
         assert text.splitlines()[1] == f"* written by ledgm.benches from templates/{path.name}"
         assert "{{" not in text and "XDUT " in text and "{vdd}" in text
-        for figure in FIGURES[path.stem]:
+        for figure in FIGURES.get(path.stem, []):
             assert f"{path.stem}.{figure}" in locked
             assert f"print {figure}\n" in text
-    dc, loop = (path.read_text() for path in decks)
+        assert sorted(set(benches.PRINTED.findall(text))) == sorted(FIGURES.get(path.stem, []) + OWN.get(path.stem, []))
+    dc, loop, charge, mc, rout = (path.read_text() for path in decks)
+    assert "compose lines values 1800 1050 300\n" in charge and "RLOAD line cap 3000\n" in charge
+    assert ".param vfrom = 0.3\n.param vto = 4.3\n" in charge and "let row_time = 3.6e-06\n" in charge
+    assert mc.count("alter vin dc = 2.2\n") == 3 and mc.count("dc = 31 + 0.5\n") == 6
+    assert "foreach vin 0.5 2.2 4.0\n" in rout
     assert "dc vin 0.2 4.3 0.1\n" in dc
     assert loop.count("foreach vin 0.2 2.2 4.3\n") == 2
     assert "alter rload 0.001\nalter cload 2e-11\n" in loop
@@ -108,6 +120,41 @@ def test_a_row_that_states_no_load_is_refused(tmp_path):
     limits.write_text(SPEC.read_text().replace('"3 kOhm in series with 220 pF on the output', '"a panel load'))
     with pytest.raises(benches.DeckError, match=r"loop\.pm_220p_deg does not state a load"):
         benches.write_decks(tmp_path / "decks", limits)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("through 1.8 kOhm and 3 kOhm", "through 1.5 kOhm and 3 kOhm", "runs on 1500 Ohm"),
+    ("and 3 kOhm into 220 pF at code 0", "and 3 kOhm into 200 pF at code 0", "different loads"),
+    ("capacitor voltage at 3.6 us", "capacitor voltage at 3.0 us", "different times"),
+])
+def test_charge_rows_that_disagree_are_refused(tmp_path, old, new, message):
+    limits = tmp_path / "limits.toml"
+    assert old in SPEC.read_text()
+    limits.write_text(SPEC.read_text().replace(old, new))
+    with pytest.raises(benches.DeckError, match=message):
+        benches.write_decks(tmp_path / "decks", limits)
+    assert not (tmp_path / "decks").exists()
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("over R_Routing 0.3, 1.05 and 1.8 kOhm", "over every routing line", "routing lines"),
+    ("at Vin 0.5 V, both R_GD codes at 0", "at Vin 0.5 V, both R_GD codes at 32", "a code"),
+    ("at Vin 2.2 V after", "after", "an input level"),
+])
+def test_rows_that_state_no_setting_are_refused(tmp_path, old, new, message):
+    limits = tmp_path / "limits.toml"
+    assert old in SPEC.read_text()
+    limits.write_text(SPEC.read_text().replace(old, new))
+    with pytest.raises(benches.DeckError, match=message):
+        benches.write_decks(tmp_path / "decks", limits)
+
+
+def test_an_override_fills_its_placeholder_only():
+    found = benches.rows()
+    deck = benches.render("charge", found, overrides={"spread_ratio.routing": "2000 100"})
+    assert "compose lines values 2000 100\n" in deck
+    with pytest.raises(benches.DeckError, match="no placeholder"):
+        benches.render("charge", found, overrides={"spread_ratio.lines": "2000 100"})
 
 
 def test_missing_limits_file(tmp_path):
@@ -144,3 +191,13 @@ def test_a_loop_that_feeds_back_positively_prints_no_margin(tmp_path, decks):
     printout = run(tmp_path, "loop", gm=-GM)
     assert printout.count("the loop gain at the lowest frequency is not positive") == 192
     assert values(printout, "pm_20p_deg") == [] and values(printout, "pm_220p_deg") == []
+
+
+def test_an_own_figure_without_its_row_is_refused(tmp_path):
+    config = ROOT_CONFIG.read_text()
+    row = config[config.index("[[spec]]"):config.index("[[fault]]")]
+    assert 'figure = "charge.rate_monotonic"' in row
+    own = tmp_path / "own.toml"
+    own.write_text(config.replace(row, ""))
+    with pytest.raises(benches.DeckError, match=r"charge\.rate_monotonic"):
+        benches.write_decks(tmp_path / "decks", own=own)
