@@ -6,13 +6,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import bank, benches, corners, kit, panel, sizes, sizing, spice, stepmodel, tables
+from . import bank, benches, characterise, corners, kit, panel, sim, sizes, sizing, spice, stepmodel, tables, trim
 from .layout import canvas, devices
 from .schematic import SchematicError
 
 ERRORS = (kit.KitError, sizes.SizesError, SchematicError, devices.DeviceError, canvas.RouteError, bank.BankError,
           corners.CornerError, spice.SpiceError, tables.TablesError, panel.PanelError, sizing.SizingError,
-          stepmodel.StepModelError, benches.DeckError)
+          stepmodel.StepModelError, benches.DeckError, sim.SimError, trim.TrimError,
+          characterise.CharacteriseError)
 
 
 def _kit(name):
@@ -86,11 +87,19 @@ def cmd_panel(args):
     print(result.table())
 
 
+def _pair(name, text):
+    values = _list(text, float)
+    if len(values) != 2:
+        raise sizing.SizingError(f"--{name.replace('_', '-')} {text!r}: give W,L in um")
+    return tuple(values)
+
+
 def cmd_size(args):
     chosen = panel.Panel.from_file(args.panel)
+    pairs = {name: _pair(name, text) for name, text in (("pair_n", args.pair_n), ("pair_p", args.pair_p)) if text}
     point = sizing.Point(**{name: value for name, value in (
         ("i_tail", args.tail_ua), ("boost_ratio", args.boost_ratio), ("cc_pf", args.cc_pf),
-        ("unit_length", args.unit_um), ("r0_units", args.r0_units)) if value is not None})
+        ("unit_length", args.unit_um), ("r0_units", args.r0_units)) if value is not None}, **pairs)
     result = sizing.size_buffer(chosen, args.tables, kit=args.kit, point=point, spec=args.spec)
     print(f"{chosen.summary()}: relations of the design point, each at its worst corner")
     print(result.table())
@@ -102,6 +111,32 @@ def cmd_size(args):
         raise sizing.SizingError(f"the point misses {names}; nothing written")
     for name, path in sizing.write(result, chosen, args.out, kit=args.kit, spec=args.spec).items():
         print(f"{name}: {path}")
+
+
+def _supplies(text):
+    values = _list(text, float) if text else None
+    if values is not None and (not values or any(not value > 0 for value in values)):
+        raise sim.SimError(f"--vdd {text!r}: each supply must be a positive number of volts")
+    return values
+
+
+def cmd_trim(args):
+    lines = trim.routing(args.rrouting)
+    record = trim.trim(args.build, lines, corner_names=_list(args.corner), vdd=_supplies(args.vdd), cells=args.cells)
+    print(f"trim codes of {record['design']}, from the charge bench's search")
+    print(trim.table(record))
+    print(f"trim: {Path(args.build) / 'trim.json'}")
+
+
+def cmd_bench(args):
+    if args.mc is not None and args.mc < 0:
+        raise sim.SimError(f"--mc must be 0 or more, not {args.mc}")
+    record, text = characterise.characterise(
+        args.build, _list(args.benches), corner_names=_list(args.corners) if args.corners else None,
+        vdd=_supplies(args.vdd), samples=args.mc, seed=args.seed, schematic=args.schematic, tables_folder=args.tables,
+        cells=args.cells)
+    print(text)
+    print(f"bench: {Path(args.build) / 'bench' / 'characterisation.md'}")
 
 
 def cmd_signoff(args):
@@ -171,7 +206,30 @@ def parser():
     size.add_argument("--cc-pf", type=float, help="both Miller capacitors together (pF)")
     size.add_argument("--unit-um", type=float, help="length of one bank unit (um)")
     size.add_argument("--r0-units", type=int, help="units in the fixed part R0 of each bank")
+    size.add_argument("--pair-n", help="W,L of each NMOS input device (um)")
+    size.add_argument("--pair-p", help="W,L of each PMOS input device (um)")
     size.set_defaults(run=cmd_size)
+
+    search = commands.add_parser("trim", help="trim code of each routing line, from the charge bench's search")
+    search.add_argument("build", help="build folder of the design (ledgm size writes it)")
+    search.add_argument("--rrouting", default="0.3k,1.05k,1.8k",
+                        help="routing lines, comma-separated, in Ohm or with k for kOhm; the longest is the reference")
+    search.add_argument("--corner", default="tt", help="corner, or process for each of its corners; commas for more")
+    search.add_argument("--vdd", help="supplies (V), comma-separated; default: those of the charge rows")
+    search.add_argument("--cells", default="build/cells", help="folder of the cells' netlists (ledgm schematic)")
+    search.set_defaults(run=cmd_trim)
+
+    character = commands.add_parser("bench", help="characterise a build folder over corners and mismatch")
+    character.add_argument("build", help="build folder of the design (ledgm size writes it)")
+    character.add_argument("--benches", default="dc,loop,charge,mc,rout", help="comma-separated bench names")
+    character.add_argument("--corners", help="corners, or processes for each of their corners; default: each row's")
+    character.add_argument("--vdd", help="supplies (V), comma-separated; default: those of the rows")
+    character.add_argument("--mc", type=int, help="mismatch samples of the sampled rows (signoff sim --samples)")
+    character.add_argument("--seed", type=int, help="another draw of samples (signoff sim --seed)")
+    character.add_argument("--schematic", action="store_true", help="the schematic even where there is a layout")
+    character.add_argument("--tables", default="build/gmid", help="folder of ledgm tables, for 1/gm + R_GD")
+    character.add_argument("--cells", default="build/cells", help="folder of the cells' netlists (ledgm schematic)")
+    character.set_defaults(run=cmd_bench)
 
     run = commands.add_parser("signoff", help="run signoff run signoff/DESIGN.toml")
     run.add_argument("design", nargs="?", default="buf32")

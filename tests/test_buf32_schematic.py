@@ -10,6 +10,7 @@ from pathlib import Path
 import pytest
 
 from ledgm import corners, kit, sizing, stepmodel
+from ledgm.sim import subcircuits
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "buf32"
@@ -67,29 +68,6 @@ def signoff_sim(out, bench, *options, timeout):
     spec = out / "spec"
     check_cells(spec / bench)
     return spec
-
-
-def subcircuits(path):
-    """{name: sorted lines} of a netlist in lower case, without comments, blank lines or continuations."""
-    lines = []
-    for line in path.read_text().lower().splitlines():
-        text = " ".join(line.split())
-        if not text or text.startswith("*"):
-            continue
-        if text.startswith("+") and lines:
-            lines[-1] += " " + text[1:].strip()
-        else:
-            lines.append(text)
-    found = {}
-    body = None
-    for text in lines:
-        if text.startswith(".subckt "):
-            body = found.setdefault(text.split()[1], [text])
-        elif text.startswith(".ends"):
-            body = None
-        elif body is not None:
-            body.append(text)
-    return {name: sorted(body) for name, body in found.items()}
 
 
 def check_cells(runs):

@@ -1,0 +1,95 @@
+import subprocess
+
+import pytest
+
+from ledgm import benches, sim, spice
+
+FIGURES = [f"offset_{level}_code{code}_mv" for code in (0, 31) for level in ("low", "mid", "high")]
+LEVELS = {"low": 0.5, "mid": 2.2, "high": 4.0}
+
+# A behavioural buffer whose output sits off its input by a known amount in mV: a constant, a part that
+# follows the input, a part that follows the mean code and a part that follows RGD1 - RGD2.
+BUFFER = """\
+.subckt buf32 VDD VSS INP INN OUT IBIAS RGD1_0 RGD1_1 RGD1_2 RGD1_3 RGD1_4 RGD2_0 RGD2_1 RGD2_2 RGD2_3 RGD2_4
+BC1 c1 VSS V = (v(RGD1_0) + 2 * v(RGD1_1) + 4 * v(RGD1_2) + 8 * v(RGD1_3) + 16 * v(RGD1_4)) / v(VDD)
+BC2 c2 VSS V = (v(RGD2_0) + 2 * v(RGD2_1) + 4 * v(RGD2_2) + 8 * v(RGD2_3) + 16 * v(RGD2_4)) / v(VDD)
+RC1 c1 VSS 1meg
+RC2 c2 VSS 1meg
+BOUT OUT VSS V = v(INP) + 1e-3 * ({constant} + {slope} * v(INP) + {mean} * (v(c1) + v(c2)) / 2 + {trim} * (v(c1) - v(c2)))
+.ends
+"""
+
+
+def offset(vin, code1, code2, constant, slope, mean, trim):
+    return constant + slope * vin + mean * (code1 + code2) / 2 + trim * (code1 - code2)
+
+
+def best_trim(**buffer):
+    """|offset| at 2.2 V over every difference RGD1 - RGD2 from -31 to 31; a tie keeps the lower one."""
+    def at(difference):
+        return abs(offset(2.2, max(difference, 0), max(-difference, 0), **buffer))
+    return min(range(-31, 32), key=lambda difference: (at(difference), difference))
+
+
+@pytest.fixture(scope="module")
+def deck():
+    return benches.render("mc", benches.rows())
+
+
+def run_deck(tmp_path, deck, **buffer):
+    title, _, body = deck.partition("\n")
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(spice.SPICEINIT)
+    model = BUFFER.format(**{name: f"{value:g}" for name, value in buffer.items()})
+    (folder / "run.sp").write_text(f"{title}\n.param vdd=5\n{model}{body}")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return sim.printed(folder / "run.log", FIGURES + ["offset_trimmed_mv"]), done.stdout
+
+
+def test_offsets_at_each_level_and_code(tmp_path, deck):
+    buffer = dict(constant=1.0, slope=0.5, mean=0.25, trim=7.0)
+    found, _ = run_deck(tmp_path, deck, **buffer)
+    for figure in FIGURES:
+        level = LEVELS[figure.split("_")[1]]
+        code = int(figure.split("code")[1].split("_")[0])
+        assert found[figure] == [pytest.approx(offset(level, code, code, **buffer), abs=1e-6)], figure
+
+
+# The trim's slope in both signs, with the better code on either side of the sign change
+@pytest.mark.parametrize("buffer", [
+    dict(constant=3.0, slope=0.0, mean=0.0, trim=7.0),
+    dict(constant=4.0, slope=0.0, mean=0.0, trim=7.0),
+    dict(constant=3.0, slope=0.0, mean=0.0, trim=-7.0),
+    dict(constant=4.0, slope=0.0, mean=0.0, trim=-7.0),
+    dict(constant=-30.0, slope=0.0, mean=0.0, trim=2.5),
+], ids=["up-lower", "up-higher", "down-lower", "down-higher", "far-up"])
+def test_trim_finds_the_smallest_offset_without_assuming_a_sign(tmp_path, deck, buffer):
+    found, printout = run_deck(tmp_path, deck, **buffer)
+    difference = best_trim(**buffer)
+    expected = offset(2.2, max(difference, 0), max(-difference, 0), **buffer)
+    assert found["offset_trimmed_mv"] == [pytest.approx(expected, abs=1e-6)]
+    assert f"mc: offset trim RGD1 - RGD2 = {difference}\n" in printout
+
+
+def test_cases_put_the_best_trim_on_both_sides():
+    """Each sign of the slope has a case where the trim just below the sign change wins and one where the
+    one just above wins."""
+    sides = set()
+    for constant in (3.0, 4.0):
+        for trim in (7.0, -7.0):
+            buffer = dict(constant=constant, slope=0.0, mean=0.0, trim=trim)
+            difference = best_trim(**buffer)
+            sign = offset(2.2, max(difference, 0), max(-difference, 0), **buffer) > 0
+            sides.add((trim > 0, sign))
+    assert len(sides) == 4
+
+
+def test_an_offset_that_never_changes_sign_keeps_the_nearer_end(tmp_path, deck):
+    buffer = dict(constant=300.0, slope=0.0, mean=0.0, trim=2.0)
+    found, printout = run_deck(tmp_path, deck, **buffer)
+    assert "the offset keeps its sign over the whole trim range" in printout
+    assert found["offset_trimmed_mv"] == [pytest.approx(300.0 - 62.0, abs=1e-6)]
+    assert "mc: offset trim RGD1 - RGD2 = -31\n" in printout
