@@ -10,9 +10,9 @@ EXTRACTED := build/extracted
 GMID := build/gmid
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup lock size schematics layout cells extract bank tables tables-accuracy bench-tables panel signoff test pending clean
+.PHONY: all setup lock size schematics layout cells extract bank tables tables-accuracy bench-tables panel trim bench signoff test pending clean
 
-all: signoff bank tables panel
+all: signoff bank tables panel trim
 
 setup: $(VENV)/done
 
@@ -59,6 +59,14 @@ bench-tables: setup
 panel: setup
 	$(PY) -m ledgm panel tests/cases/panel_32in.toml --charging --json build/panel/panel_32in.json
 	$(PY) -m ledgm panel tests/cases/panel_40in.toml --charging --json build/panel/panel_40in.json
+
+# trim codes of the locked routing lines at tt, from the charge bench's search
+trim: cells
+	$(PY) -m ledgm trim build/$(DESIGN) --rrouting 0.3k,1.05k,1.8k --corner tt
+
+# the mismatch picture before layout: the mc bench over 20 samples at four corners and both supplies
+bench: cells
+	$(PY) -m ledgm bench build/$(DESIGN) --benches mc --corners tt,ss_hot,ff_cold,sf_hot --mc 20
 
 signoff: cells
 	$(PY) -m ledgm signoff $(DESIGN)

@@ -9,11 +9,13 @@ charges at the rate of the channel with the longest line.
 
 Today the repository sizes the whole buffer for the 32-inch panel from its gm/ID tables and
 Pelgrom coefficients (`ledgm size`, doc/sizing_buf32.md), writes its transistor-level schematic and
-the dc and loop benches, and signs off those benches on the schematic. The cells that make the
-buffer what it is are drawn: the degeneration bank `rgd_bank` and the two common-centroid input
-pairs `inpair_n` and `inpair_p`, each pair with its two banks. It also reads panel files into the
-charging rate of each channel. The buffer's layout, the charge and mismatch benches and the trim
-are open items in [signoff/pending](signoff/pending).
+its benches (dc, loop, charge with the trim search, mc with the offset trim, and the output
+impedance), and signs off those benches on the schematic. `ledgm trim` gives the trim code of each
+routing line, and `ledgm bench` characterises the buffer over corners and mismatch. The cells
+that make the buffer what it is are drawn: the degeneration bank `rgd_bank` and the two
+common-centroid input pairs `inpair_n` and `inpair_p`, each pair with its two banks. It also reads
+panel files into the charging rate of each channel. The buffer's layout and the offset rows at
+code 31 are open items in [signoff/pending](signoff/pending).
 
 ## Two commands
 
@@ -24,8 +26,9 @@ On a fresh clone, on a machine with the SKY130 kit under `$PDK_ROOT`:
 
 `make` creates `.venv`, sweeps the gm/ID tables into `build/gmid`, sizes the buffer into
 `build/buf32`, writes the cells' xschem schematics and netlists, draws their layouts, runs
-`signoff run signoff/buf32.toml`, measures R(code) of the bank on its extracted netlist and writes
-the charging rates of both panels into `build/panel`.
+`signoff run signoff/buf32.toml`, measures R(code) of the bank on its extracted netlist, writes
+the charging rates of both panels into `build/panel` and the trim codes at tt into
+`build/buf32/trim.json`.
 
 ## Tools the project needs
 
@@ -51,8 +54,12 @@ that everything that failed stands in `signoff/pending` with its reason.
 | `ledgm tables --out build/gmid` | gm/ID tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at the six corners, and mismatch.json (doc/tables.md) |
 | `ledgm panel PANEL.toml --charging` | charging rate of each channel, lumped, distributed and Elmore, and the spread (doc/panel.md) |
 | `ledgm size PANEL.toml --out build/buf32` | sizes.json, the schematics and netlist of buf32 and its bench decks; each design relation's margin, and a refusal naming the relation a point misses (doc/sizing_buf32.md) |
+| `ledgm trim build/buf32 --rrouting 0.3k,1.05k,1.8k --corner tt` | the charge bench's trim search through `signoff sim` at the corners named (a process name stands for each of its corners); the code of each line and the spread, printed and in `build/buf32/trim.json` |
+| `ledgm bench build/buf32 --benches mc,rout --corners tt,ss --mc 20` | the benches through `signoff sim`; per corner and supply the range of each figure, the mean, sigma and abs(mean) + 3 sigma of each sampled figure with the samples past 100 mV, and the closed-loop output impedance beside the paper's 1/gm + R_GD, in `build/buf32/bench/characterisation.md` |
 | `ledgm signoff buf32` | `signoff run signoff/buf32.toml` |
 
+`make trim` writes the trim codes at tt, and `make bench` the mismatch picture of doc/sizing_buf32.md
+(the mc bench, 20 samples, tt, ss_hot, ff_cold and sf_hot, both supplies).
 `make bench-tables` times a full `ledgm tables` run into doc/benchmarks.md, and
 `make tables-accuracy` compares the lookup with direct operating points into doc/tables.md.
 The sizes file holds the device sizes. `make` builds the cells from `build/buf32/sizes.json`,
@@ -60,10 +67,14 @@ which `ledgm size` writes; `tests/cases/buf32_start.json` is the plan's start po
 cells' tests. A missing, zero or negative size stops the command with the field's
 name, before anything is written. The same steps are a Python API (`ledgm.sizes.load`,
 `ledgm.schematic.build`, `ledgm.layout.cells.build`, `ledgm.bank.measure`, `ledgm.tables.build`,
-`ledgm.tables.Lookup`, `ledgm.Panel`, `ledgm.size_buffer`).
+`ledgm.tables.Lookup`, `ledgm.Panel`, `ledgm.size_buffer`, `ledgm.trim.trim`,
+`ledgm.characterise.characterise`).
 
 ## Specification
 
 `signoff/buf32.limits.toml` and `signoff/buf40.limits.toml` are copies of the locked
 specification, made with `make lock` and never edited. `signoff/buf32.toml` names the cells, their
-layouts and schematics and the planted faults. Design notes are in `doc/`.
+layouts and schematics, the benches, the planted faults and one row of the project's own
+(`rate_monotonic`, which fails where a rate of the trim search rises with the code). Its `[vars]`
+entry `build` is the build folder that the benches and the netlist come from; `ledgm trim` and
+`ledgm bench` set it to the folder they are given. Design notes are in `doc/`.
