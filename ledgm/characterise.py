@@ -43,12 +43,12 @@ def _where(corner, vdd):
     return f"{corner}, {vdd:g} V"
 
 
-def summarise(spec, bench, deck):
+def summarise(spec, bench, deck, corner_names=None):
     """Every run of one bench: {where: {figure: values}}, and for a sampled bench the statistics and the
     samples whose figure lies more than FAR_MV from zero."""
     figures = figures_of(deck)
     grouped = {}
-    for (corner, vdd, sample), run in sorted(sim.runs(spec, bench).items(),
+    for (corner, vdd, sample), run in sorted(sim.runs(spec, bench, corner_names).items(),
                                               key=lambda item: (item[0][0], item[0][1], item[0][2] or 0)):
         printed = sim.printed(run / "run.log", figures)
         empty = [figure for figure, values in printed.items() if not values]
@@ -107,7 +107,7 @@ def rout_table(entry, estimates):
 
 
 def characterise(build, bench_names, corner_names=None, vdd=None, samples=None, seed=None, schematic=False,
-                 tables_folder="build/gmid", cells="build/cells"):
+                 tables_folder="build/gmid", cells="build/cells", out=None):
     build = Path(build)
     name, netlist = sim.design(build)
     config = sim.config_of(name)
@@ -118,14 +118,14 @@ def characterise(build, bench_names, corner_names=None, vdd=None, samples=None, 
     for deck in decks.values():
         figures_of(deck)
     sizes = json.loads((build / "sizes.json").read_text())
-    out = build / "bench"
+    out = Path(out) if out else build / "bench"
     spec = sim.run(config, bench_names, out / "sim", build=build, cells=cells, corner_names=chosen, vdd=vdd,
                    samples=samples,
                    seed=seed, schematic=schematic)
-    record = {"design": name, "netlist": str(netlist), "corners": chosen, "samples": samples, "seed": seed,
-              "note": "written by ledgm bench from signoff sim runs", "benches": {}}
+    record = {"design": name, "netlist": str(netlist), "corners": chosen, "vdd": vdd, "samples": samples,
+              "seed": seed, "note": "written by ledgm bench from signoff sim runs", "benches": {}}
     for bench, deck in decks.items():
-        grouped = summarise(spec, bench, deck)
+        grouped = summarise(spec, bench, deck, chosen)
         if bench == "rout":
             for entry in grouped.values():
                 try:
@@ -147,8 +147,13 @@ def _number(value):
 
 def report(record):
     """The record as markdown tables."""
+    asked = [f"benches {', '.join(record['benches'])}",
+             f"corners {', '.join(record['corners']) if record['corners'] else 'of each row'}",
+             f"supplies {', '.join(f'{value:g} V' for value in record['vdd']) if record['vdd'] else 'of each row'}",
+             f"{record['samples']} samples" if record['samples'] is not None else "the rows' samples",
+             f"seed {record['seed']}" if record['seed'] is not None else "signoff's seeds"]
     lines = [f"# Characterisation of {record['design']}", "",
-             f"Written by ledgm bench from signoff sim runs of {record['netlist']}.", ""]
+             f"Written by ledgm bench from signoff sim runs of {record['netlist']}: {'; '.join(asked)}.", ""]
     for bench, grouped in record["benches"].items():
         lines += [f"## {bench}", ""]
         sampled = any(entry["samples"] for entry in grouped.values())

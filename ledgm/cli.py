@@ -134,9 +134,9 @@ def cmd_bench(args):
     record, text = characterise.characterise(
         args.build, _list(args.benches), corner_names=_list(args.corners) if args.corners else None,
         vdd=_supplies(args.vdd), samples=args.mc, seed=args.seed, schematic=args.schematic, tables_folder=args.tables,
-        cells=args.cells)
+        cells=args.cells, out=args.out)
     print(text)
-    print(f"bench: {Path(args.build) / 'bench' / 'characterisation.md'}")
+    print(f"bench: {Path(args.out or Path(args.build) / 'bench') / 'characterisation.md'}")
 
 
 def cmd_signoff(args):
@@ -229,6 +229,7 @@ def parser():
     character.add_argument("--schematic", action="store_true", help="the schematic even where there is a layout")
     character.add_argument("--tables", default="build/gmid", help="folder of ledgm tables, for 1/gm + R_GD")
     character.add_argument("--cells", default="build/cells", help="folder of the cells' netlists (ledgm schematic)")
+    character.add_argument("--out", help="folder for the runs and the tables; default: BUILD/bench")
     character.set_defaults(run=cmd_bench)
 
     run = commands.add_parser("signoff", help="run signoff run signoff/DESIGN.toml")

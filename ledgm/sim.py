@@ -15,6 +15,8 @@ NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
 # ngspice lines that void a run's figures
 FAILED = re.compile(r"^(?:Error\b|.*\bfailed!$)")
 TIMEOUT_S = 4 * 3600
+# signoff sim's line for a run that ngspice voided
+VOIDED = re.compile(r": ngspice: ")
 
 
 class SimError(Exception):
@@ -128,16 +130,21 @@ def run(config, benches, out, build=None, cells=None, corner_names=None, vdd=Non
     if schematic:
         command.append("--schematic")
     done = tools.run(command, SimError, timeout=timeout)
-    if done.returncode != 0:
-        raise SimError(f"{' '.join(command)} exited {done.returncode}:\n{(done.stdout + done.stderr).strip()[-2000:]}")
+    printout = done.stdout + done.stderr
+    # signoff sim exits 1 where a row misses, and the figures are still what the caller wants; a run that
+    # ngspice voided is named on a line of its own and fails here
+    voided = [line for line in printout.splitlines() if VOIDED.search(line)]
+    if done.returncode not in (0, 1) or voided:
+        raise SimError(f"{' '.join(command)} exited {done.returncode}:\n{(chr(10).join(voided) or printout.strip())[-2000:]}")
     spec = Path(out) / "spec"
     if not spec.is_dir():
-        raise SimError(f"{' '.join(command)} left no {spec}")
+        raise SimError(f"{' '.join(command)} left no {spec}:\n{printout.strip()[-2000:]}")
     return spec
 
 
-def runs(spec, bench):
-    """{(corner, vdd, sample or None): run folder} of one bench; a folder of another shape is an error."""
+def runs(spec, bench, corner_names=None):
+    """{(corner, vdd, sample or None): run folder} of one bench; a folder of another shape, or a corner
+    asked for that has no run, is an error."""
     folder = Path(spec) / bench
     if not folder.is_dir():
         raise SimError(f"{folder}: no runs of bench {bench}")
@@ -150,6 +157,9 @@ def runs(spec, bench):
         found[(match.group("corner"), float(match.group("vdd")), int(sample) if sample else None)] = entry
     if not found:
         raise SimError(f"{folder}: no runs of bench {bench}")
+    absent = [name for name in corner_names or () if not any(key[0] == name for key in found)]
+    if absent:
+        raise SimError(f"{folder}: no run at {', '.join(absent)}")
     return found
 
 

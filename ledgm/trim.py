@@ -1,6 +1,7 @@
 """Trim codes of each routing line, from the charge bench's own search run through signoff sim."""
 
 import json
+import math
 import re
 from pathlib import Path
 
@@ -10,6 +11,7 @@ from .tables import publish
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 TRIM_LINE = re.compile(rf"^trim: R_Routing ({NUMBER}) Ohm, code (\d+)$")
 TRIED_LINE = re.compile(rf"^charge: R_Routing ({NUMBER}) Ohm, code (\d+), rising ({NUMBER}) %, falling ({NUMBER}) %$")
+RISING_LINE = re.compile(rf"^charge: R_Routing {NUMBER} Ohm, the (?:rising|falling) edge charges faster at a higher code$")
 FIGURES = ("rate_pct", "spread_ratio", "spread_trimmed_pts", "code_monotonic", "rate_monotonic")
 
 
@@ -26,8 +28,8 @@ def routing(text):
         if not match:
             raise TrimError(f"R_Routing {item!r} is not a number of Ohm or kOhm (such as 300 or 0.3k)")
         value = float(match.group(1)) * (1e3 if match.group(2) else 1.0)
-        if not value > 0:
-            raise TrimError(f"R_Routing {item!r} is not above 0")
+        if not value > 0 or not math.isfinite(value):
+            raise TrimError(f"R_Routing {item!r} is not above 0, or not finite")
         values.append(value)
     if len(values) < 2:
         raise TrimError(f"R_Routing {text!r}: the search needs at least two lines, the longest as the reference")
@@ -55,8 +57,10 @@ def read_run(log, lines):
             if ohms in codes or code > 31:
                 raise TrimError(f"{log}:{number}: a second code for {ohms:g} Ohm, or a code past 31")
             codes[ohms] = code
-        elif text.startswith("charge:") and "code" in text and "%" in text:
+        elif text.startswith("charge:"):
             match = TRIED_LINE.match(text)
+            if not match and RISING_LINE.match(text):
+                continue
             if not match:
                 raise TrimError(f"{log}:{number}: unparsed line {text!r}")
             tried.append({"ohm": float(match.group(1)), "code": int(match.group(2)),
@@ -95,7 +99,7 @@ def trim(build, lines, corner_names=("tt",), vdd=None, cells="build/cells"):
     spec = sim.run(config, ["charge"], folder / "sim", build=build, cells=cells, corner_names=chosen, vdd=vdd,
                    defines={"charge_deck": path})
     found = []
-    for (corner, supply, sample), run in sorted(sim.runs(spec, "charge").items()):
+    for (corner, supply, sample), run in sorted(sim.runs(spec, "charge", chosen).items()):
         if sample is not None:
             raise TrimError(f"{run}: a mismatch sample; the trim runs without mismatch")
         found.append({"corner": corner, "vdd": supply, **read_run(run / "run.log", lines)})

@@ -163,3 +163,43 @@ def test_cells_from_another_sizes_file_are_refused(tmp_path):
 def test_a_missing_cell_is_refused(tmp_path):
     with pytest.raises(sim.SimError, match="missing"):
         sim.check_cells(CONFIG, NETLIST, tmp_path)
+
+
+def test_a_corner_without_runs_fails(tmp_path):
+    spec = fake_runs(tmp_path, [{}, {}])
+    with pytest.raises(sim.SimError, match="no run at ss_hot"):
+        characterise.summarise(spec, "mc", DECK, ["tt", "ss_hot"])
+
+
+# signoff sim's exit and printout, through a stand-in on PATH
+
+def fake_signoff(tmp_path, monkeypatch, code, printout, spec=True):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "signoff"
+    make = 'mkdir -p "$out/spec/mc"' if spec else "true"
+    script.write_text(f"""#!/bin/sh
+while [ $# -gt 0 ]; do [ "$1" = --out ] && out=$2; shift; done
+{make}
+printf '%s\\n' "{printout}"
+exit {code}
+""")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{__import__('os').environ['PATH']}")
+
+
+def test_a_missed_row_still_gives_the_runs(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, 1, "row spread_ratio, missed on the schematic: 0.6 (at most 0.5)")
+    assert sim.run(CONFIG, ["mc"], tmp_path / "out") == tmp_path / "out" / "spec"
+
+
+@pytest.mark.parametrize("code, printout, spec", [
+    (1, "mc tt vdd=4.75: ngspice: Error: no convergence; see run.log", True),
+    (0, "mc tt vdd=4.75: ngspice: Error: no convergence; see run.log", True),
+    (2, "SIGNOFF ERROR: unreadable configuration", True),
+    (0, "nothing run", False),
+])
+def test_a_voided_run_or_a_failed_command_fails(tmp_path, monkeypatch, code, printout, spec):
+    fake_signoff(tmp_path, monkeypatch, code, printout, spec)
+    with pytest.raises(sim.SimError):
+        sim.run(CONFIG, ["mc"], tmp_path / "out")

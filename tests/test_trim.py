@@ -141,6 +141,7 @@ charge: R_Routing 1800 Ohm, code 0, rising 95.5 %, falling 95.8 %
 trim: R_Routing 1800 Ohm, code 0
 charge: R_Routing 300 Ohm, code 0, rising 98.9 %, falling 99.0 %
 charge: R_Routing 300 Ohm, code 12, rising 95.8 %, falling 95.7 %
+charge: R_Routing 300 Ohm, the rising edge charges faster at a higher code
 trim: R_Routing 300 Ohm, code 12
 rate_pct = 9.55e+01
 rate_pct = 9.58e+01
@@ -170,6 +171,7 @@ def test_read_run_takes_a_whole_log(tmp_path):
     ("rate_pct = 9.58e+01\n", "rate_pct = nan\n"),
     ("code_monotonic = 1.0e+00\n", "Error: measure failed\ncode_monotonic = 1.0e+00\n"),
     ("charge: R_Routing 300 Ohm, code 0, rising 98.9 %", "charge: R_Routing 300 Ohm, code 0, rising 98.9"),
+    ("charge: R_Routing 300 Ohm, code 12, rising 95.8 %, falling 95.7 %\n", "charge: R_Routing 300 Ohm, code 12\n"),
 ])
 def test_read_run_refuses_a_garbled_log(tmp_path, change):
     (tmp_path / "run.log").write_text(GOOD_LOG.replace(*change))
@@ -189,6 +191,7 @@ def test_read_run_refuses_a_missing_log(tmp_path):
     ("0.3k,0,1.8k", "not above 0"),
     ("0.3k,abc,1.8k", "not a number"),
     ("0.3k,1.8kk", "not a number"),
+    ("0.3k,1e400", "not finite"),
     ("1.8k", "at least two"),
     ("", "not a number"),
     ("0.3k,300", "twice"),
