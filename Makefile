@@ -10,7 +10,7 @@ EXTRACTED := build/extracted
 GMID := build/gmid
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all setup lock size schematics layout cells extract bank tables tables-accuracy bench-tables panel trim bench signoff test pending clean
+.PHONY: all setup lock size schematics layout cells extract bank tables tables-accuracy bench-tables bench-signoff panel trim bench signoff test pending clean
 
 all: signoff bank tables panel trim
 
@@ -55,6 +55,10 @@ tables-accuracy: tables
 bench-tables: setup
 	$(PY) -m ledgm.bench tables --out build/bench/gmid
 
+# a whole signoff run of the design, timed, with its ngspice runs, into doc/benchmarks.md
+bench-signoff: cells
+	$(PY) -m ledgm.bench signoff --config signoff/$(DESIGN).toml
+
 # charging rate of every channel of the project's two panels
 panel: setup
 	$(PY) -m ledgm panel tests/cases/panel_32in.toml --charging --json build/panel/panel_32in.json
@@ -66,7 +70,9 @@ trim: cells
 
 # the mismatch picture before layout: the mc bench over 20 samples at four corners and both supplies
 bench: cells
-	$(PY) -m ledgm bench build/$(DESIGN) --benches mc --corners tt,ss_hot,ff_cold,sf_hot --mc 20
+	$(PY) -m ledgm bench build/$(DESIGN) --benches mc --corners tt,ss_hot,ff_cold,sf_hot --mc 20 \
+		--out build/$(DESIGN)/bench/mismatch
+	cp build/$(DESIGN)/bench/mismatch/characterisation.md doc/mismatch_$(DESIGN).md
 
 signoff: cells
 	$(PY) -m ledgm signoff $(DESIGN)

@@ -50,3 +50,42 @@ def test_measure_against_known_loads():
 def test_measure_refuses_a_failed_command():
     with pytest.raises(bench.BenchError, match="failed"):
         bench.measure([sys.executable, "-c", "raise SystemExit(3)"])
+
+
+def test_measure_takes_an_allowed_failure():
+    result = bench.measure([sys.executable, "-c", "raise SystemExit(1)"], allowed=(0, 1))
+    assert result["returncode"] == 1
+
+
+def test_bench_runs_counted_per_bench(tmp_path):
+    for bench_name, runs in (("dc", 2), ("mc", 3)):
+        for number in range(runs):
+            run = tmp_path / bench_name / f"tt_vdd_4.75_sample_{number}"
+            run.mkdir(parents=True)
+            (run / "run.log").write_text("x\n")
+    assert bench.count_bench_runs(tmp_path) == {"dc": 2, "mc": 3}
+
+
+@pytest.mark.parametrize("make", ["nothing", "empty", "unlogged"])
+def test_bench_runs_refuse_a_broken_folder(tmp_path, make):
+    spec = tmp_path / "spec"
+    if make != "nothing":
+        spec.mkdir()
+    if make == "unlogged":
+        (spec / "dc" / "tt_vdd_4.75").mkdir(parents=True)
+    with pytest.raises(bench.BenchError):
+        bench.count_bench_runs(spec)
+
+
+@pytest.mark.parametrize("stdout, fine", [
+    ("spec ...\nSIGNOFF FAIL buf32 (not signed off): 5 passed\n", True),
+    ("SIGNOFF PASS buf32\n\n", True),
+    ("FAIL spec\n", False),
+    ("", False),
+])
+def test_verdict_is_the_last_line(stdout, fine):
+    if fine:
+        assert bench.verdict_of(stdout).startswith("SIGNOFF ")
+    else:
+        with pytest.raises(bench.BenchError, match="verdict"):
+            bench.verdict_of(stdout)

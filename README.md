@@ -58,9 +58,10 @@ that everything that failed stands in `signoff/pending` with its reason.
 | `ledgm bench build/buf32 --benches mc,rout --corners tt,ss --mc 20` | the benches through `signoff sim`; per corner and supply the range of each figure, the mean, sigma and abs(mean) + 3 sigma of each sampled figure with the samples past 100 mV, and the closed-loop output impedance beside the paper's 1/gm + R_GD, in `build/buf32/bench/characterisation.md` |
 | `ledgm signoff buf32` | `signoff run signoff/buf32.toml` |
 
-`make trim` writes the trim codes at tt, and `make bench` the mismatch picture of doc/sizing_buf32.md
-(the mc bench, 20 samples, tt, ss_hot, ff_cold and sf_hot, both supplies).
-`make bench-tables` times a full `ledgm tables` run into doc/benchmarks.md, and
+`make trim` writes the trim codes at tt, and `make bench` the mismatch picture into
+doc/mismatch_buf32.md (the mc bench, 20 samples, tt, ss_hot, ff_cold and sf_hot, both supplies).
+`make bench-signoff` times a whole `signoff run` with its ngspice runs into doc/benchmarks.md,
+`make bench-tables` does the same for a full `ledgm tables` run, and
 `make tables-accuracy` compares the lookup with direct operating points into doc/tables.md.
 The sizes file holds the device sizes. `make` builds the cells from `build/buf32/sizes.json`,
 which `ledgm size` writes; `tests/cases/buf32_start.json` is the plan's start point, kept for the
