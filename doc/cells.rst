@@ -40,7 +40,8 @@ inpair_n and inpair_p
 ---------------------
 
 Each pair cell holds the two input devices and their two banks. M1 (INP) and M2 (INN) are
-nfet_g5v0d10v5 of 30 um by 2 um; M3 (INP) and M4 (INN) are pfet_g5v0d10v5 of 50 um by 2 um. The
+nfet_g5v0d10v5 of 30 um by 2 um; M3 (INP) and M4 (INN) are pfet_g5v0d10v5 of 40 um by 4 um at the
+sized point (doc/sizing_buf32.md gives the reason for the length). The
 banks are crossed as the plan asks: RGD1 degenerates M1 and M4, RGD2 degenerates M2 and M3.
 
 .. list-table::

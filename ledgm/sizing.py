@@ -56,7 +56,7 @@ class Point:
     unit_length: float = 57.0
     r0_units: int = 1
     pair_n: tuple = (30.0, 2.0)
-    pair_p: tuple = (75.0, 2.0)
+    pair_p: tuple = (40.0, 4.0)
 
     def check(self):
         for name, value in asdict(self).items():

@@ -427,8 +427,8 @@ def miss(code, edge, model, transistor):
 @pytest.mark.parametrize("code, edge", [
     (0, "rising"),
     (0, "falling"),
-    pytest.param(31, "rising", marks=miss(31, "rising", 72.6, 78.1)),
-    pytest.param(31, "falling", marks=miss(31, "falling", 72.5, 79.6)),
+    pytest.param(31, "rising", marks=miss(31, "rising", 72.0, 77.3)),
+    pytest.param(31, "falling", marks=miss(31, "falling", 72.3, 79.5)),
 ])
 def test_step_model_against_schematic(step_models, transistor_rates, code, edge):
     model = model_rates(step_models[code])[edge]
