@@ -52,3 +52,17 @@ def extracted(built_cells):
         subprocess.run(["signoff", "extract", "signoff/buf32.toml", "rgd_bank"], cwd=ROOT, check=True,
                        env=dict(os.environ))
     return netlist
+
+
+def run_on_model(folder, deck, model, timeout=600):
+    """ngspice on a rendered bench deck whose buf32 is the behavioural model given, at 5 V, in folder;
+    the printout, also kept as run.log. A failed run fails the test."""
+    from ledgm import spice
+    title, _, body = deck.partition("\n")
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(spice.SPICEINIT)
+    (folder / "run.sp").write_text(f"{title}\n.param vdd=5\n{model}{body}")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=timeout)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    return done.stdout

@@ -1,8 +1,7 @@
-import subprocess
-
 import pytest
 
-from ledgm import benches, sim, spice
+from conftest import run_on_model
+from ledgm import benches, sim
 
 FIGURES = [f"offset_{level}_code{code}_mv" for code in (0, 31) for level in ("low", "mid", "high")]
 LEVELS = {"low": 0.5, "mid": 2.2, "high": 4.0}
@@ -37,16 +36,9 @@ def deck():
 
 
 def run_deck(tmp_path, deck, **buffer):
-    title, _, body = deck.partition("\n")
-    folder = tmp_path / "run"
-    folder.mkdir()
-    (folder / ".spiceinit").write_text(spice.SPICEINIT)
     model = BUFFER.format(**{name: f"{value:g}" for name, value in buffer.items()})
-    (folder / "run.sp").write_text(f"{title}\n.param vdd=5\n{model}{body}")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=300)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return sim.printed(folder / "run.log", FIGURES + ["offset_trimmed_mv"]), done.stdout
+    printout = run_on_model(tmp_path / "run", deck, model)
+    return sim.printed(tmp_path / "run" / "run.log", FIGURES + ["offset_trimmed_mv"]), printout
 
 
 def test_offsets_at_each_level_and_code(tmp_path, deck):

@@ -6,8 +6,8 @@ import sys
 
 import pytest
 
-from conftest import ROOT
-from ledgm import benches, cli, sim, spice, trim
+from conftest import ROOT, run_on_model
+from ledgm import benches, cli, sim, trim
 
 LOAD_OHM, LOAD_F, ROW_S = 3e3, 220e-12, 3.6e-6
 LINES = (1800.0, 1050.0, 300.0)
@@ -51,19 +51,13 @@ def deck():
 
 def run_deck(tmp_path, deck, **buffer):
     buffer = {"up_bump": 0.0, "bump_at": -9, **buffer}
-    title, _, body = deck.partition("\n")
-    folder = tmp_path / "run"
-    folder.mkdir()
-    (folder / ".spiceinit").write_text(spice.SPICEINIT)
     model = BUFFER.format(**{name: f"{value:g}" for name, value in buffer.items()})
-    (folder / "run.sp").write_text(f"{title}\n.param vdd=5\n{model}{body}")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return trim.read_run(folder / "run.log", LINES), done.stdout
+    printout = run_on_model(tmp_path / "run", deck, model)
+    return trim.read_run(tmp_path / "run" / "run.log", LINES), printout
 
 
-# the search's choice against every code tried by hand, with the two codes at the sign change in both orders
+# the search's choice against all 32 codes of a brute-force pass, with the better code on either side of the
+# sign change
 CASES = {
     # rising matches at code 15, falling near 13.6, and the lower code of the pair wins
     "lower code wins": dict(up=10.0, up_step=100.0, down=10.0, down_step=110.0),
