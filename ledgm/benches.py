@@ -77,14 +77,9 @@ def _time(about):
     return match and _number(float(match.group(1)) * 1e-6)
 
 
-def _low(about):
+def _between(about, end):
     match = re.search(rf"between ({NUMBER}) and ({NUMBER}) V", about)
-    return match and match.group(1)
-
-
-def _high(about):
-    match = re.search(rf"between ({NUMBER}) and ({NUMBER}) V", about)
-    return match and match.group(2)
+    return match and match.group(end)
 
 
 def _level(about):
@@ -119,8 +114,8 @@ READERS = {
     "routing": (_routing, "routing lines 'over R_Routing A, B and C kOhm'"),
     "line": (_line, "a routing line 'through R kOhm and'"),
     "time": (_time, "a time 'at T us'"),
-    "low": (_low, "a step 'between A and B V'"),
-    "high": (_high, "a step 'between A and B V'"),
+    "low": (lambda about: _between(about, 1), "a step 'between A and B V'"),
+    "high": (lambda about: _between(about, 2), "a step 'between A and B V'"),
     "level": (_level, "an input level 'at Vin A V'"),
     "code": (_code, "a code 'both R_GD codes at C'"),
 }

@@ -122,31 +122,22 @@ def test_a_row_that_states_no_load_is_refused(tmp_path):
         benches.write_decks(tmp_path / "decks", limits)
 
 
+# charge rows that disagree with each other, and rows that do not state what a deck reads
 @pytest.mark.parametrize("old, new, message", [
     ("through 1.8 kOhm and 3 kOhm", "through 1.5 kOhm and 3 kOhm", "runs on 1500 Ohm"),
     ("and 3 kOhm into 220 pF at code 0", "and 3 kOhm into 200 pF at code 0", "different loads"),
     ("capacitor voltage at 3.6 us", "capacitor voltage at 3.0 us", "different times"),
+    ("over R_Routing 0.3, 1.05 and 1.8 kOhm", "over every routing line", "routing lines"),
+    ("at Vin 0.5 V, both R_GD codes at 0", "at Vin 0.5 V, both R_GD codes at 32", "a code"),
+    ("at Vin 2.2 V after", "after", "an input level"),
 ])
-def test_charge_rows_that_disagree_are_refused(tmp_path, old, new, message):
+def test_rows_a_deck_cannot_use_are_refused(tmp_path, old, new, message):
     limits = tmp_path / "limits.toml"
     assert old in SPEC.read_text()
     limits.write_text(SPEC.read_text().replace(old, new))
     with pytest.raises(benches.DeckError, match=message):
         benches.write_decks(tmp_path / "decks", limits)
     assert not (tmp_path / "decks").exists()
-
-
-@pytest.mark.parametrize("old, new, message", [
-    ("over R_Routing 0.3, 1.05 and 1.8 kOhm", "over every routing line", "routing lines"),
-    ("at Vin 0.5 V, both R_GD codes at 0", "at Vin 0.5 V, both R_GD codes at 32", "a code"),
-    ("at Vin 2.2 V after", "after", "an input level"),
-])
-def test_rows_that_state_no_setting_are_refused(tmp_path, old, new, message):
-    limits = tmp_path / "limits.toml"
-    assert old in SPEC.read_text()
-    limits.write_text(SPEC.read_text().replace(old, new))
-    with pytest.raises(benches.DeckError, match=message):
-        benches.write_decks(tmp_path / "decks", limits)
 
 
 def test_an_override_fills_its_placeholder_only():
