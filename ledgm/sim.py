@@ -11,7 +11,7 @@ from . import corners, tools
 
 # signoff names a run folder CORNER_vdd_VDD, and CORNER_vdd_VDD_sample_N under mismatch
 RUN = re.compile(r"^(?P<corner>\w+?)_vdd_(?P<vdd>\d+(?:\.\d+)?)(?:_sample_(?P<sample>\d+))?$")
-NUMBER = re.compile(r"^[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # ngspice lines that void a run's figures
 FAILED = re.compile(r"^(?:Error\b|.*\bfailed!$)")
 TIMEOUT_S = 4 * 3600
@@ -178,7 +178,7 @@ def printed(log, figures):
         if name not in found:
             continue
         match = re.fullmatch(rf"{name}\s*=\s*(\S+)", text)
-        if not match or not NUMBER.match(match.group(1)):
+        if not match or not re.fullmatch(NUMBER, match.group(1)):
             raise SimError(f"{log}:{number}: unparsed line {text!r}")
         value = float(match.group(1))
         if not math.isfinite(value):

@@ -8,7 +8,7 @@ from pathlib import Path
 from . import benches, sim
 from .tables import publish
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = sim.NUMBER
 TRIM_LINE = re.compile(rf"^trim: R_Routing ({NUMBER}) Ohm, code (\d+)$")
 TRIED_LINE = re.compile(rf"^charge: R_Routing ({NUMBER}) Ohm, code (\d+), rising ({NUMBER}) %, falling ({NUMBER}) %$")
 RISING_LINE = re.compile(rf"^charge: R_Routing {NUMBER} Ohm, the (?:rising|falling) edge charges faster at a higher code$")
