@@ -25,9 +25,11 @@ $(VENV)/done: pyproject.toml
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-# the buffer sized for the 32-inch panel: sizes.json, the schematics and netlist of buf32, the bench decks
+# the buffer sized for the 32-inch panel: sizes.json, the schematics and netlist of buf32, the bench decks.
+# The sized point misses the offset and latch relations (doc/sizing_buf32.md), so it is written with
+# --study: ledgm size prints the refusal and sizes.json lists it, and the benches measure the point.
 size: tables
-	$(PY) -m ledgm size $(PANEL) --out build/$(DESIGN)
+	$(PY) -m ledgm size $(PANEL) --out build/$(DESIGN) --study
 
 schematics: size
 	$(PY) -m ledgm schematic $(SIZES) --out $(CELLS)

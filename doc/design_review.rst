@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-These are the findings R1 to R11 of the design review of the buffer plan, each with the fix the
-plan took and what in this repository covers it today. A finding that nothing covers yet names
+These are the findings R1 to R11 of the design review of the buffer plan and R12 to R16 of the review
+of the code-31 offset and the boost latch, each with the fix the plan took and what in this
+repository covers it today. A finding that nothing covers yet names
 the step of the plan that will. The figures come from the runs named in doc/sizing_buf32.md.
 
 .. list-table::
@@ -26,8 +27,8 @@ the step of the plan that will. The figures come from the runs named in doc/sizi
        trim search in its deck, runs on the schematic at every corner in ``signoff run``; at
        ff_cold, 4.75 V spread_ratio is 0.04 and 0.07 (rising, falling), and the gate before layout
        is recorded in doc/sizing_buf32.md. It missed at ff_cold, 5.25 V with the first sized point
-       and is met with the second; it is still missed at fs_cold, which is listed in
-       signoff/pending.
+       and was met with the second. With the half-size bank of the change of structure (R12) it
+       misses there again (0.618) and at fs_cold (0.789), which is listed in signoff/pending.
    * - R2
      - The code-0 charging rate had no margin: 94.9 % at ss_hot and ss_cold, 4.75 V, against 95 %.
      - blocks charge_rate
@@ -55,13 +56,10 @@ the step of the plan that will. The figures come from the runs named in doc/sizi
      - blocks offset_*_code31
      - The offset relation in ledgm size includes the term; R_max no larger than the lever needs,
        folding current cut to 0.5 uA plus the pair current, large folding devices.
-     - Measured, not met. ``ledgm size`` holds the offset relation with the folding-source term at
-       code 31 and prints beside it the mirror M9/M10, which the plan's relation leaves out. The mc
-       bench runs 20 samples at both codes; ``make bench`` gives the picture at tt, ss_hot, ff_cold
-       and sf_hot, both supplies (doc/sizing_buf32.md): at code 31 sigma is 7 to 22 mV and some
-       samples sit hundreds of mV off. The change of structure that this needs is the next issue
-       (findings R12 to R16 of the review of the code-31 offset and the boost latch); the rows stay in
-       signoff/pending.
+     - Measured, not met. ``ledgm size`` holds the full offset relation of R12, with the folding
+       sources, the mirror and the cascodes, and refuses the sized point. The mc bench runs 20 samples
+       at both codes at all six corners in ``signoff run``; the figures and the change of structure
+       are in doc/sizing_buf32.md, and the offset rows at code 31 stay in signoff/pending.
    * - R5
      - gm_out / 20 pF about 2 Gm_mid / C_c could not hold within 30 uA with C_c = 1 pF; p2/wu came
        to 0.8 to 1.1.
@@ -113,12 +111,68 @@ the step of the plan that will. The figures come from the runs named in doc/sizi
        switches.
      - stretch only (area)
      - Recorded; a narrower bank only after the bank mismatch term is rechecked.
-     - Recorded by signoff's lvs figures at the sized point (unit 57 um, one unit in R0):
-       inpair_n 9891 um2 and inpair_p 11137 um2, each with two banks and their switches, and
-       rgd_bank 4364 um2 alone (signoff run of buf32, 2026-12-20). The area row of buf32 is measured
-       once the buffer is drawn.
+     - Recorded by signoff's lvs figures at the sized point (unit 28 um, two units in R0):
+       inpair_n 6951 um2 and inpair_p 7271 um2, each with two banks and their switches, and
+       rgd_bank 2809 um2 alone (make bench-signoff, 2026-12-20), against 9891, 11137 and 4364 um2
+       with the 57 um unit. The area row of buf32 is measured once the buffer is drawn.
    * - R11
      - rgd_switch_short is caught only if the shorted bit is set in the codes the search finds.
      - the fault may catch nothing
      - The MSB switch of one RGD1 bank is shorted.
      - Nothing yet. The fault rgd_switch_short comes with the buffer's layout and the charge bench.
+   * - R12
+     - Smaller summing current, mirror degeneration and a larger C_c cannot bring the code-31 offset
+       to 10 mV; the mirror carries the folding current plus the P pair's half tail at 0.5 V.
+     - blocks offset_*_code31
+     - A change of structure judged in the full offset relation first, each current taken in the
+       region where it is largest.
+     - ``ledgm size`` holds the full offset relation (every matched pair of the summing stage, the
+       pairs, the banks and a mean term, at three regions, two codes and five corners) and refuses a
+       point that misses it; ``tests/test_sizing.py`` holds it just past its limit, the worst region,
+       code and corner in both orders and a missing coefficient, and
+       ``tests/test_offset_relation.py`` compares its sigma with the mc bench at tt, 0.5 V, code 31.
+       The candidates, the three attempts and the gate figures are in doc/sizing_buf32.md. Not met:
+       the sized point is refused (38.1 mV), the mc bench gives 14 to 28 mV at 0.5 V, code 31, and the
+       offset rows at code 31 stay in signoff/pending.
+   * - R13
+     - A larger C_c costs code-0 charging rate and cuts 1/Gm(31) little.
+     - blocks charge_rate
+     - C_c is not a lever on its own.
+     - C_c stays at 2 pF. The change of structure halved R_max instead and kept R0 (two 28 um units
+       for one 57 um unit), so the code-0 rate is that of the issue-13 point in the step model
+       (95.15 % at ss_hot, 4.75 V) and the charge bench gives it at every corner (doc/sizing_buf32.md).
+   * - R14
+     - Impact ionisation in M20 at 3.4 V from drain to source gives a systematic offset of 5 mV at
+       5.25 V and code 31 that nothing matches, and eats the dc_error margin.
+     - blocks offset_low_code31 at 5.25 V, and dc_error's margin
+     - A mean term for unmatched branch currents in the relation; class-AB devices at low V_DS or a
+       true replica.
+     - The offset relation's mean term takes the body currents of M19, M20, M13 and M14 from an
+       operating point at the translinear loops' voltages at 5.25 V (6.7 mV at tt for the issue-13
+       point against 5.16 mV measured; 3.8 mV at tt and 6.6 mV at sf_hot for the sized point, whose
+       bank is half as large). Letting the PMOS M19 carry the right branch, as M13 carries the left
+       one, took the mean below 0.05 mV but made the probed loop gain negative at 0.2 V in the loop
+       bench, so the class-AB control is that of the issue-13 point. Not met as a structure; the dc
+       error at code 31 and 5.25 V came down from 9.34 to 4.98 mV with the smaller bank
+       (doc/sizing_buf32.md).
+   * - R15
+     - The latch criterion left out the mirror; matching the shares to 0.28 % would delay the boost.
+     - blocks offset_*_code31 and the trim at code 31
+     - The criterion sums every device carrying boosted current; the share must follow what the bank
+       lets the pair deliver.
+     - ``ledgm size`` holds the latch relation (shares, folding sources, cascodes and mirror at their
+       boosted currents, 4 sigma through 1/Gm at code 31 against the detector's threshold). Not met:
+       the shares alone make it 9 to 26 times over at every candidate tried, and no share that follows
+       the pair was found (attempts in doc/sizing_buf32.md). The latch rows stay in
+       signoff/pending.
+   * - R16
+     - The forced-error check started cases outside the supply, covered three corners and had no
+       threshold.
+     - latches could reach layout
+     - The locked step at code 31, both edges, in every sample at six corners and both supplies;
+       within 50 mV four row times after each edge.
+     - The mc bench runs the charge rows' step at code 31 in every sample and prints error_rise_mv
+       and error_fall_mv; ``latch_rise`` and ``latch_fall`` in signoff/buf32.toml hold them to 50 mV
+       at all six corners and both supplies over 20 samples. The planted fault boost_one_side (a
+       5 uA copy of the up boost into FB only) is caught by ``ledgm latch`` at tt
+       (``tests/test_latch.py``). Both rows miss on the schematic and are in signoff/pending.

@@ -6,14 +6,14 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import bank, benches, characterise, corners, kit, panel, sim, sizes, sizing, spice, stepmodel, tables, trim
+from . import bank, benches, characterise, corners, kit, latch, panel, sim, sizes, sizing, spice, stepmodel, tables, trim
 from .layout import canvas, devices
 from .schematic import SchematicError
 
 ERRORS = (kit.KitError, sizes.SizesError, SchematicError, devices.DeviceError, canvas.RouteError, bank.BankError,
           corners.CornerError, spice.SpiceError, tables.TablesError, panel.PanelError, sizing.SizingError,
           stepmodel.StepModelError, benches.DeckError, sim.SimError, trim.TrimError,
-          characterise.CharacteriseError)
+          characterise.CharacteriseError, latch.LatchError)
 
 
 def _kit(name):
@@ -108,8 +108,11 @@ def cmd_size(args):
             print(f"  {relation.name}: {note}")
     if result.misses:
         names = ", ".join(relation.name for relation in result.misses)
-        raise sizing.SizingError(f"the point misses {names}; nothing written")
-    for name, path in sizing.write(result, chosen, args.out, kit=args.kit, spec=args.spec).items():
+        if not args.study:
+            raise sizing.SizingError(f"the point misses {names}; nothing written")
+        print(f"REFUSED: the point misses {names}; written for study only (--study)")
+    for name, path in sizing.write(result, chosen, args.out, kit=args.kit, spec=args.spec,
+                                   study=args.study).items():
         print(f"{name}: {path}")
 
 
@@ -137,6 +140,16 @@ def cmd_bench(args):
         cells=args.cells, out=args.out)
     print(text)
     print(f"bench: {Path(args.out or Path(args.build) / 'bench') / 'characterisation.md'}")
+
+
+def cmd_latch(args):
+    found, misses = latch.check(args.build, corner_names=_list(args.corner), vdd=_supplies(args.vdd), cells=args.cells,
+                                out=args.out)
+    print(f"latch step of the {latch.BENCH} bench at code 31, without mismatch (mV)")
+    print(latch.table(found))
+    for line in misses:
+        print(line)
+    return 1 if misses else 0
 
 
 def cmd_signoff(args):
@@ -208,6 +221,8 @@ def parser():
     size.add_argument("--r0-units", type=int, help="units in the fixed part R0 of each bank")
     size.add_argument("--pair-n", help="W,L of each NMOS input device (um)")
     size.add_argument("--pair-p", help="W,L of each PMOS input device (um)")
+    size.add_argument("--study", action="store_true",
+                      help="write a point that misses a relation, marked refused, so that the benches can measure it")
     size.set_defaults(run=cmd_size)
 
     search = commands.add_parser("trim", help="trim code of each routing line, from the charge bench's search")
@@ -231,6 +246,14 @@ def parser():
     character.add_argument("--cells", default="build/cells", help="folder of the cells' netlists (ledgm schematic)")
     character.add_argument("--out", help="folder for the runs and the tables; default: BUILD/bench")
     character.set_defaults(run=cmd_bench)
+
+    step = commands.add_parser("latch", help="the mc bench's latch step without mismatch, against the latch rows")
+    step.add_argument("build", help="build folder of the design (ledgm size writes it)")
+    step.add_argument("--corner", default="tt", help="corner, or process for each of its corners; commas for more")
+    step.add_argument("--vdd", help="supplies (V), comma-separated; default: those of the latch rows")
+    step.add_argument("--cells", default="build/cells", help="folder of the cells' netlists (ledgm schematic)")
+    step.add_argument("--out", help="folder for the runs; default: BUILD/latch")
+    step.set_defaults(run=cmd_latch)
 
     run = commands.add_parser("signoff", help="run signoff run signoff/DESIGN.toml")
     run.add_argument("design", nargs="?", default="buf32")

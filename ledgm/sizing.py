@@ -53,8 +53,8 @@ class Point:
     control_ratio_p: float = 6.0  # the same on the PMOS side
     cc_pf: float = 2.0          # both Miller capacitors together
     bank_width: float = 0.69
-    unit_length: float = 57.0
-    r0_units: int = 1
+    unit_length: float = 28.0
+    r0_units: int = 2
     pair_n: tuple = (30.0, 2.0)
     pair_p: tuple = (40.0, 4.0)
 
@@ -93,7 +93,7 @@ def _roles(point):
         "MPF": (MAX_L, 5, fold, 3.79), "M5": (MAX_L, 5, fold, 3.79), "M6": (MAX_L, 5, fold, 3.79),
         "MCP": (8.0, 1, bias, 2.7), "MCN": (16.0, 1, bias, 3.28),
         "M7": (1.0, 1, branch, 19.67), "M8": (1.0, 1, branch, 19.67),
-        "M9": (8.0, 1, fold, 10.0), "M10": (8.0, 1, fold, 10.0),
+        "M9": (MAX_L, 1, fold, 6.0), "M10": (MAX_L, 1, fold, 6.0),
         "M20": (1.0, 1, branch, 18.28), "M19": (1.0, 1, branch, 18.49),
         "MNO": (1.0, 1, point.i_out, 16.48), "MPO": (1.0, 1, point.i_out, 16.81),
         "MDU1": (8.0, 1, point.i_detector / 2, 4.66), "MDU2": (8.0, 1, point.i_detector / 2, 4.66),
@@ -197,10 +197,10 @@ def size_devices(point, lookups):
         kind = buffer.TOPOLOGY[name][0]
         density = _density(lookups[kind], length * stack, gm_id, SIZING_VDS)
         width = current * 1e-6 / density
-        devices[name] = buffer.Device(_round(max(width, MOS_W_MIN)), length, stack)
+        devices[name] = buffer.Device(max(_round(width), MOS_W_MIN), length, stack)
     for name, (diode, ratio) in _copies(point).items():
         base = devices[diode]
-        devices[name] = buffer.Device(_round(max(base.w * ratio, MOS_W_MIN)), base.l, 1)
+        devices[name] = buffer.Device(max(_round(base.w * ratio), MOS_W_MIN), base.l, 1)
     missing = sorted(set(buffer.TOPOLOGY) - set(devices))
     if missing:
         raise SizingError(f"no rule sizes {', '.join(missing)}")
@@ -402,41 +402,268 @@ def sigma_current(lookup, device, current_a, a_vt_mv_um):
     return a_vt_mv_um * 1e-3 / math.sqrt(area) * gm_id
 
 
-def _vgs_at(lookup, device, current_a):
+def _vgs_at(lookup, device, current_a, vsb=0.0):
     length = device.l * device.stack
     table_length = min(length, TABLE_L)
-    return _vgs_for(lookup, table_length, current_a / device.w * length / table_length, 1.0)
+    return _vgs_for(lookup, table_length, current_a / device.w * length / table_length, 1.0, vsb)
 
 
-def offset_relation(point, devices, lookups, passive, pelgrom, where):
-    """3 sigma of the offset at code 31 by the plan's relation: the pair, the bank over V_drop and the two
-    folding sources over the whole degeneration. The mirror is printed beside it; the plan's relation
-    leaves it out."""
-    a_vt = {"n": pelgrom["nfet_g5v0d10v5"], "p": pelgrom["pfet_g5v0d10v5"]}
-    n_width, n_length = point.pair_n
-    p_width, p_length = point.pair_p
-    pair = max(math.sqrt(2) * a_vt["n"] / math.sqrt(n_width * n_length),
-               math.sqrt(2) * a_vt["p"] / math.sqrt(p_width * p_length))
-    half = point.i_tail * 0.5e-6
-    gm, _ = _pair_device(lookups["n"], n_width, n_length, half, 1.0, 1.0)
-    bank = bank_ohms(point, passive, 31)
-    units = point.r0_units + 31
-    unit_area = point.bank_width * point.unit_length
-    sigma_bank = math.sqrt(2) * pelgrom["res_high_po"] / 100 / math.sqrt(unit_area * units)
-    drop = half * bank
-    degeneration = 1 / gm + bank
-    fold = sigma_current(lookups["p"], devices["M5"], point.i_fold * 1e-6, a_vt["p"])
-    mirror = sigma_current(lookups["n"], devices["M9"], point.i_fold * 1e-6, a_vt["n"])
-    fold_mv = fold * point.i_fold * 1e-6 * degeneration * 1e3
-    mirror_mv = mirror * point.i_fold * 1e-6 * degeneration * 1e3
-    total = math.sqrt(pair ** 2 + (sigma_bank * drop * 1e3) ** 2 + 2 * fold_mv ** 2)
-    relation = Relation("offset_code31", 3 * total, OFFSET_MAX_MV, "mV", "max", where)
-    relation.notes.append(f"1 sigma: pair {pair:.2f} mV, bank {sigma_bank * drop * 1e3:.2f} mV, each folding "
-                          f"source {fold_mv:.2f} mV ({100 * fold:.3f} %) over {degeneration / 1e3:.0f} kOhm")
-    with_mirror = math.sqrt(total ** 2 + 2 * mirror_mv ** 2)
-    relation.notes.append(f"the mirror M9/M10, outside the plan's relation: {mirror_mv:.2f} mV each "
-                          f"({100 * mirror:.2f} %); with it 3 sigma would be {3 * with_mirror:.1f} mV")
+# offset and latch at both codes
+
+# the pairs that work in each region of the input range (0.5, 2.2 and 4.0 V in the mc bench)
+REGIONS = {"low": ("p",), "mid": ("n", "p"), "high": ("n",)}
+CODES = (0, 31)
+# the unmatched body currents are largest at the top of the supply
+BODY_SUPPLY = 5.25
+LATCH_SIGMAS = 4
+
+
+def summing_pairs(point):
+    """Matched pairs of the summing stage that carry current at balance: {(device, its twin): (current in
+    uA in each region, the current source under a cascode or None)}. A cascode turns its threshold error
+    into a current through the output conductance of the source it sits on."""
+    half, fold = point.i_tail / 2, point.i_fold
+    return {
+        ("M5", "M6"): ({"low": fold, "mid": fold, "high": fold}, None),
+        ("M9", "M10"): ({"low": fold + half, "mid": fold, "high": fold - half}, None),
+        ("M7", "M8"): ({"low": fold, "mid": fold - half, "high": fold - half}, "M5"),
+        ("M11", "M12"): ({"low": fold, "mid": fold - half, "high": fold - half}, "M9"),
+    }
+
+
+def boosted_pairs(point):
+    """Matched pairs that carry boosted current while the boost is fully on at code 31, with that current
+    (uA), for each direction of the boost. The pair itself can then deliver little more than its tail, so
+    the shares flow on down the folding branches into the mirror."""
+    half, fold = point.i_tail / 2, point.i_fold
+    share = point.i_detector * point.share_ratio
+    common = {("M5", "M6"): (fold, None), ("M7", "M8"): (fold + share, "M5"),
+              ("M11", "M12"): (fold + share, "M9"), ("M9", "M10"): (fold + share + half, None)}
+    return {"up": {("MFAU", "MFBU"): (share, None), **common},
+            "down": {("MFAD", "MFBD"): (share, None), **common}}
+
+
+MISMATCH_NAMES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5", "res_high_po")
+
+
+def _coefficients(pelgrom):
+    """The Pelgrom coefficients the relations use; a missing or unusable one stops them."""
+    missing = [name for name in MISMATCH_NAMES if name not in pelgrom]
+    if missing:
+        raise SizingError(f"no mismatch coefficient for {', '.join(missing)}")
+    for name in MISMATCH_NAMES:
+        value = pelgrom[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise SizingError(f"the mismatch coefficient of {name} is {value!r}, not a positive number")
+    return pelgrom
+
+
+def _a_vt(pelgrom, kind):
+    return pelgrom["nfet_g5v0d10v5" if kind == "n" else "pfet_g5v0d10v5"]
+
+
+def _sigma_vt(device, a_vt_mv_um):
+    """Threshold mismatch of one device (V), A_VT / sqrt(WL) over its whole stack."""
+    return a_vt_mv_um * 1e-3 / math.sqrt(device.w * device.l * device.stack)
+
+
+def _gds_at(lookup, device, current_a):
+    """Output conductance of a device (S) at current; past the table's longest length it falls as 1 / L."""
+    length = device.l * device.stack
+    table_length = min(length, TABLE_L)
+    vgs = _vgs_at(lookup, device, current_a)
+    return lookup("gds", table_length, vgs, 1.0) * device.w * table_length / length * table_length / length
+
+
+def current_errors(pairs, devices, lookups, pelgrom):
+    """1 sigma of the difference current (A) of each matched pair at its current (uA)."""
+    errors = {}
+    for (first, second), (current_ua, source) in pairs.items():
+        kind = buffer.TOPOLOGY[first][0]
+        device = devices[first]
+        current = current_ua * 1e-6
+        if source is None:
+            error = math.sqrt(2) * sigma_current(lookups[kind], device, current, _a_vt(pelgrom, kind)) * current
+        else:
+            below = devices[source]
+            gds = _gds_at(lookups[buffer.TOPOLOGY[source][0]], below, current)
+            error = math.sqrt(2) * _sigma_vt(device, _a_vt(pelgrom, kind)) * gds
+        errors[f"{first}/{second}"] = error
+    return errors
+
+
+def pair_transconductance(point, lookups, passive, kind, code):
+    """Gm = 1 / (1/gm + R0 + R_c) of one input pair at its quiescent half tail."""
+    width, length = point.pair_n if kind == "n" else point.pair_p
+    gm, _ = _pair_device(lookups[kind], width, length, point.i_tail * 0.5e-6, 1.0, 1.0)
+    return 1 / (1 / gm + bank_ohms(point, passive, code))
+
+
+def summing_errors(point, devices, lookups, pelgrom):
+    """1 sigma of the difference current (A) of each summing-stage pair at its largest current."""
+    largest = {names: (max(currents.values()), source)
+               for names, (currents, source) in summing_pairs(point).items()}
+    return current_errors(largest, devices, lookups, pelgrom)
+
+
+def offset_terms(point, devices, lookups, passive, pelgrom, region, code, body_loss=0.0, errors=None):
+    """Every term of the offset at one region and code: {name: 1 sigma in mV}, and the mean in mV.
+
+    Each pair and its bank count with the pair's share of Gm; each summing-stage pair counts at its current
+    in the region where that is largest, through the whole Gm of the region; body_loss (A) is the current
+    that one folding branch loses and the other does not."""
+    gms = {kind: pair_transconductance(point, lookups, passive, kind, code) for kind in REGIONS[region]}
+    total = sum(gms.values())
+    units = point.r0_units + code
+    sigma_bank = math.sqrt(2) * pelgrom["res_high_po"] / 100 / math.sqrt(point.bank_width * point.unit_length * units)
+    drop = point.i_tail * 0.5e-6 * bank_ohms(point, passive, code)
+    terms = {}
+    for kind, gm in gms.items():
+        width, length = point.pair_n if kind == "n" else point.pair_p
+        weight = gm / total
+        terms[f"pair {kind}"] = weight * math.sqrt(2) * _a_vt(pelgrom, kind) / math.sqrt(width * length)
+        terms[f"bank {kind}"] = weight * sigma_bank * drop * 1e3
+    if errors is None:
+        errors = summing_errors(point, devices, lookups, pelgrom)
+    for name, error in errors.items():
+        terms[name] = error / total * 1e3
+    return terms, body_loss / total * 1e3
+
+
+def offset_relation(point, devices, lookups_at, passives_at, pelgrom, losses):
+    """|mean| + 3 sigma of the offset, worst over the corners given, the three regions and both codes.
+
+    lookups_at, passives_at: {corner: ...}; losses: {corner: unmatched body current (A) at 5.25 V}."""
+    _coefficients(pelgrom)
+    cases = []
+    for corner, lookups in lookups_at.items():
+        errors = summing_errors(point, devices, lookups, pelgrom)
+        for region in REGIONS:
+            for code in CODES:
+                terms, mean = offset_terms(point, devices, lookups, passives_at[corner], pelgrom, region, code,
+                                           losses[corner], errors)
+                sigma = math.sqrt(sum(value ** 2 for value in terms.values()))
+                cases.append((abs(mean) + 3 * sigma, corner, region, code, terms, mean))
+    value, corner, region, code, terms, mean = worst(cases, key=lambda case: -case[0])
+    relation = Relation("offset", value, OFFSET_MAX_MV, "mV", "max", f"{corner}, {region}, code {code}")
+    listed = ", ".join(f"{name} {sigma:.2f}" for name, sigma in terms.items())
+    relation.notes.append(f"1 sigma in mV: {listed}; mean {mean:+.2f} mV from unmatched body currents at "
+                          f"{BODY_SUPPLY:g} V")
+    relation.notes.append("the folding shares and tail boosts are off at balance and carry no term")
     return relation
+
+
+def latch_relation(point, devices, lookups_at, passives_at, pelgrom, windows):
+    """4 sigma of the current error of every device carrying boosted current, through 1/Gm at code 31 of
+    the weaker pair, against the detector's threshold: the boost must not hold itself on. The figure is
+    the largest ratio over the corners and both directions of the boost."""
+    _coefficients(pelgrom)
+    cases = []
+    for corner, lookups in lookups_at.items():
+        weakest = min(pair_transconductance(point, lookups, passives_at[corner], kind, 31) for kind in ("n", "p"))
+        for direction, pairs in boosted_pairs(point).items():
+            errors = current_errors(pairs, devices, lookups, pelgrom)
+            sigma = math.sqrt(sum(error ** 2 for error in errors.values()))
+            voltage = LATCH_SIGMAS * sigma / weakest
+            cases.append((voltage / windows[corner][0], corner, direction, errors, voltage, weakest))
+    ratio, corner, direction, errors, voltage, weakest = worst(cases, key=lambda case: -case[0])
+    relation = Relation("latch", ratio, 1.0, "x", "max", f"{corner}, boost {direction}, code 31")
+    listed = ", ".join(f"{name} {error * 1e9:.1f}" for name, error in errors.items())
+    relation.notes.append(f"1 sigma in nA: {listed}; {LATCH_SIGMAS} sigma through {1 / weakest / 1e3:.0f} kOhm is "
+                          f"{voltage * 1e3:.0f} mV against a threshold of {windows[corner][0] * 1e3:.0f} mV")
+    return relation
+
+
+# body currents of the class-AB control and the floating source
+
+def class_ab_biases(point, devices, lookups, vdd):
+    """Terminal voltages and currents of M19/M20 and M13/M14 at balance in the low region, where the
+    folding branches carry the most: {name: (kind, drain, gate, source, body, current)}, volts from VSS.
+
+    The right branch current splits between M19 and M20 at the output current where the translinear loops
+    through MPO and MNO let them carry it all; in the left branch the mirror sets B and M13 takes what M14
+    leaves."""
+    n, p = lookups["n"], lookups["p"]
+    bias = point.i_class_ab * 1e-6
+    branch = point.i_fold * 1e-6
+    vgs = lambda lookup, name, current, vsb=0.0: _vgs_at(lookup, devices[name], current, vsb)
+
+    def current(lookup, name, voltage, vsb):
+        device = devices[name]
+        if voltage <= 0:
+            return 0.0
+        length = min(device.l, TABLE_L)
+        return lookup("id", length, voltage, 1.0, vsb) * device.w * length / device.l
+
+    # the replicas' upper devices sit on the lower ones, so they carry body effect
+    lower_n, lower_p = vgs(n, "MRN1", bias), vgs(p, "MRP1", bias)
+    vbn = lower_n + vgs(n, "MRN2", bias, lower_n)
+    vbp = vdd - lower_p - vgs(p, "MRP2", bias, lower_p)
+
+    def right(out):
+        pg, ng = vdd - vgs(p, "MPO", out), vgs(n, "MNO", out)
+        return current(p, "M19", pg - vbp, vdd - pg), current(n, "M20", vbn - ng, ng), pg, ng
+
+    # both control currents fall as the output current rises
+    low, high = math.log(1e-9), math.log(1e-3)
+    for _ in range(60):
+        middle = (low + high) / 2
+        i19, i20, _, _ = right(math.exp(middle))
+        if i19 + i20 > branch:
+            low = middle
+        else:
+            high = middle
+    i19, i20, pg, ng = right(math.exp((low + high) / 2))
+    b = vgs(n, "M9", (point.i_fold + point.i_tail / 2) * 1e-6)
+    i14 = min(current(n, "M14", vbn - b, b), branch)
+    i13 = branch - i14
+    # A sets M13's body effect, so two passes
+    a = vbp + vgs(p, "M13", max(i13, 1e-12))
+    a = vbp + vgs(p, "M13", max(i13, 1e-12), vdd - a)
+    return {"M20": ("n", pg, vbn, ng, 0.0, i20), "M19": ("p", ng, vbp, pg, vdd, i19),
+            "M14": ("n", a, vbn, b, 0.0, i14), "M13": ("p", b, vbp, a, vdd, i13)}
+
+
+def _body_job(kit, corner, devices, biases):
+    lines = [f"* body currents of the class-AB control and floating source at {corner.name}",
+             corner_header(kit, corner)]
+    for name, (kind, drain, gate, source, body, _) in biases.items():
+        device = devices[name]
+        model = "nfet_g5v0d10v5" if kind == "n" else "pfet_g5v0d10v5"
+        low = name.lower()
+        lines += [f"VD{low} d{low} 0 {drain:.6g}", f"VG{low} g{low} 0 {gate:.6g}",
+                  f"VS{low} s{low} 0 {source:.6g}", f"VB{low} b{low} 0 {body:.6g}",
+                  f"X{low} d{low} g{low} s{low} b{low} sky130_fd_pr__{model} L={device.l:g} W={device.w:g} "
+                  f"nf=1 m=1"]
+    lines += [".control", "op"] + [f"print i(vb{name.lower()})" for name in biases] + [".endc", ".end"]
+
+    def read(folder, stdout):
+        found = {}
+        for name in biases:
+            match = re.search(rf"^i\(vb{name.lower()}\)\s*=\s*(\S+)\s*$", stdout, re.M | re.I)
+            if not match:
+                raise spice.SpiceError(f"printed no body current of {name}")
+            try:
+                found[name] = float(match.group(1))
+            except ValueError:
+                raise spice.SpiceError(f"unreadable body current of {name}: {match.group(1)!r}") from None
+        return found
+
+    return spice.Job(name=f"body currents {corner.name}", deck="\n".join(lines) + "\n", read=read)
+
+
+def body_losses(kit, chosen, point, devices, lookups_at, workers=None):
+    """The current that the right folding branch loses to the bodies of M19/M20 and the left branch does
+    not lose to M13/M14 (A), at each corner at 5.25 V: a current leaving a branch through a body is the
+    current into that body's source."""
+    jobs = [_body_job(kit, corner, devices, class_ab_biases(point, devices, lookups_at[corner.name], BODY_SUPPLY))
+            for corner in chosen]
+    results = spice.run_jobs(jobs, workers=workers, progress=False)
+    losses = {}
+    for corner in chosen:
+        body = results[f"body currents {corner.name}"]
+        losses[corner.name] = (body["M19"] + body["M20"]) - (body["M13"] + body["M14"])
+    return losses
 
 
 def phase_relation(point, devices, lookups_at, passives_at):
@@ -511,6 +738,8 @@ def size_buffer(panel, tables_folder="build/gmid", kit="sky130", point=None, spe
     nominal = found["tt"]
 
     window = detector_window(point, devices, lookups["tt"]["n"])
+    windows = {name: detector_window(point, devices, lookups[name]["n"]) for name in needed}
+    losses = body_losses(process, [known[name] for name in needed], point, devices, lookups, workers=workers)
 
     def model(corner_name, vdd, code):
         return step_model(point, lookups[corner_name], found[corner_name], vdd, code, nominal, window)
@@ -520,7 +749,8 @@ def size_buffer(panel, tables_folder="build/gmid", kit="sky130", point=None, spe
         lever_relation(point, {f"ff_cold, {vdd:g} V": (model("ff_cold", vdd, 0), model("ff_cold", vdd, 31))
                                for vdd in (4.75, 5.25)}),
         range_relation(point, lookups["ss_cold"], found["ss_cold"], 4.75, "ss_cold, 4.75 V"),
-        offset_relation(point, devices, lookups["tt"], nominal, pelgrom, "tt, code 31"),
+        offset_relation(point, devices, lookups, found, pelgrom, losses),
+        latch_relation(point, devices, lookups, found, pelgrom, windows),
         phase_relation(point, devices, {name: lookups[name] for name in ("ff_cold", "sf_hot")}, found),
         supply_relation(point),
     ]
@@ -567,16 +797,22 @@ def sizes_record(result, panel, kit_name="sky130"):
     return record
 
 
-def write(result, panel, out, kit="sky130", spec=SPEC):
-    """sizes.json, the cells and buf32 (schematics and netlist) and the bench decks, into out."""
+def write(result, panel, out, kit="sky130", spec=SPEC, study=False):
+    """sizes.json, the cells and buf32 (schematics and netlist) and the bench decks, into out.
+
+    A point that misses a relation is refused; with study it is written all the same so that the benches
+    can measure it, and sizes.json lists it as refused with the relations it misses."""
     from . import benches, schematic, sizes
-    if result.misses:
-        raise SizingError("the point misses " + ", ".join(f"{r.name} ({r.margin:+.3f} {r.unit})"
-                                                           for r in result.misses))
+    missed = ", ".join(f"{r.name} ({r.margin:+.3f} {r.unit})" for r in result.misses)
+    if result.misses and not study:
+        raise SizingError("the point misses " + missed)
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     process = kit if isinstance(kit, kits.Kit) else kits.Kit(kit)
     record = sizes_record(result, panel, process.name)
+    if result.misses:
+        record["refused"] = [relation.name for relation in result.misses]
+        record["note"] += f"; refused as a design point (misses {missed}), written for study"
     path = out / "sizes.json"
     tables.publish(path, lambda temporary: temporary.write_text(json.dumps(record, indent=1) + "\n"))
     parsed = sizes.load(path)

@@ -427,8 +427,8 @@ def miss(code, edge, model, transistor):
 @pytest.mark.parametrize("code, edge", [
     (0, "rising"),
     (0, "falling"),
-    pytest.param(31, "rising", marks=miss(31, "rising", 72.0, 77.3)),
-    pytest.param(31, "falling", marks=miss(31, "falling", 72.3, 79.5)),
+    pytest.param(31, "rising", marks=miss(31, "rising", 85.8, 89.4)),
+    pytest.param(31, "falling", marks=miss(31, "falling", 86.0, 88.6)),
 ])
 def test_step_model_against_schematic(step_models, transistor_rates, code, edge):
     model = model_rates(step_models[code])[edge]
@@ -454,8 +454,9 @@ def test_tolerance_sees_a_wrong_miller_capacitor(step_models, transistor_rates, 
 
 @pytest.mark.parametrize("code", [
     pytest.param(0, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "at code 0 the schematic gives 95.5 % rising and 95.8 % falling, 0.3 points apart"))),
-    31,
+        "at code 0 the schematic gives 95.5 % rising and 95.7 % falling, 0.3 points apart"))),
+    pytest.param(31, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+        "at code 31 the schematic gives 89.4 % rising and 88.6 % falling, 0.8 points apart"))),
 ])
 def test_tolerance_sees_a_swapped_edge(transistor_rates, code):
     rates = transistor_rates[code]

@@ -5,7 +5,7 @@ import statistics
 import pytest
 
 from conftest import ROOT
-from ledgm import characterise, cli, sim
+from ledgm import benches, characterise, cli, sim
 
 LIMITS = ROOT / "signoff" / "buf32.limits.toml"
 DECK = ROOT / "build" / "buf32" / "mc.sp"
@@ -60,12 +60,12 @@ def test_one_sample_has_no_sigma():
 
 # reading mismatch runs
 
-def fake_runs(folder, samples, corner="tt", vdd="4.75"):
-    """A sampled mc run per entry of samples, each {figure: value}; the other figures print 1 mV."""
+def fake_runs(folder, samples, corner="tt", vdd="4.75", deck=DECK):
+    """A sampled mc run per entry of samples, each {figure: value}; the other figures of the deck print 1 mV."""
     for number, values in enumerate(samples, start=1):
         run = folder / "mc" / f"{corner}_vdd_{vdd}_sample_{number}"
         run.mkdir(parents=True)
-        lines = [f"{figure} = {values.get(figure, 1.0):.10e}" for figure in FIGURES]
+        lines = [f"{figure} = {values.get(figure, 1.0):.10e}" for figure in characterise.figures_of(deck)]
         (run / "run.log").write_text("\n".join(lines) + "\n")
     return folder
 
@@ -78,6 +78,16 @@ def test_far_samples_are_named_in_either_order(tmp_path, order):
     assert entry["far"]["offset_low_code31_mv"] == far
     assert entry["far"]["offset_low_code0_mv"] == []
     assert entry["statistics"]["offset_low_code31_mv"]["mean"] == pytest.approx(statistics.fmean(order))
+
+
+def test_the_latch_figures_are_summarised(tmp_path):
+    deck = tmp_path / "mc.sp"
+    deck.write_text(benches.render("mc", benches.rows()))
+    spec = fake_runs(tmp_path / "spec", [{"error_rise_mv": 1.5}, {"error_rise_mv": 1792.0}], deck=deck)
+    entry = characterise.summarise(spec, "mc", deck)["tt, 4.75 V"]
+    assert entry["far"]["error_rise_mv"] == [2] and entry["far"]["error_fall_mv"] == []
+    assert entry["statistics"]["error_rise_mv"]["mean"] == pytest.approx((1.5 + 1792.0) / 2)
+    assert set(FIGURES) < set(entry["statistics"])
 
 
 def test_a_sample_just_past_the_far_bound(tmp_path):

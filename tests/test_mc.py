@@ -1,3 +1,5 @@
+import math
+
 import pytest
 
 from conftest import run_on_model
@@ -5,6 +7,7 @@ from ledgm import benches, sim
 
 FIGURES = [f"offset_{level}_code{code}_mv" for code in (0, 31) for level in ("low", "mid", "high")]
 LEVELS = {"low": 0.5, "mid": 2.2, "high": 4.0}
+LATCH = ["error_rise_mv", "error_fall_mv"]
 
 # A behavioural buffer whose output sits off its input by a known amount in mV: a constant, a part that
 # follows the input, a part that follows the mean code and a part that follows RGD1 - RGD2.
@@ -85,3 +88,44 @@ def test_an_offset_that_never_changes_sign_keeps_the_nearer_end(tmp_path, deck):
     assert "the offset keeps its sign over the whole trim range" in printout
     assert found["offset_trimmed_mv"] == [pytest.approx(300.0 - 62.0, abs=1e-6)]
     assert "mc: offset trim RGD1 - RGD2 = -31\n" in printout
+
+
+# the latch step, read four row times after each edge
+
+def test_latch_gaps_are_the_offsets_at_the_step_levels(tmp_path, deck):
+    buffer = dict(constant=1.0, slope=0.5, mean=0.25, trim=7.0)
+    model = BUFFER.format(**{name: f"{value:g}" for name, value in buffer.items()})
+    run_on_model(tmp_path / "run", deck, model)
+    found = sim.printed(tmp_path / "run" / "run.log", LATCH)
+    assert found["error_rise_mv"] == [pytest.approx(offset(4.3, 31, 31, **buffer), abs=1e-3)]
+    assert found["error_fall_mv"] == [pytest.approx(offset(0.3, 31, 31, **buffer), abs=1e-3)]
+
+
+def test_a_healthy_buffer_has_no_latch_gap(tmp_path, deck):
+    found, _ = run_deck(tmp_path, deck, constant=0.0, slope=0.0, mean=0.0, trim=0.0)
+    latch = sim.printed(tmp_path / "run" / "run.log", LATCH)
+    assert latch == {"error_rise_mv": [pytest.approx(0.0, abs=1e-3)], "error_fall_mv": [pytest.approx(0.0, abs=1e-3)]}
+    assert found["offset_trimmed_mv"] == [pytest.approx(0.0, abs=1e-6)]
+
+
+# A buffer that follows its input through a single pole of TAU: the gap after a 4 V edge is
+# 4 V x exp(-t / TAU), and the falling edge starts 100 ns after the rising one is read.
+TAU = 4e-6
+LAGGING = """\
+.subckt buf32 VDD VSS INP INN OUT IBIAS RGD1_0 RGD1_1 RGD1_2 RGD1_3 RGD1_4 RGD2_0 RGD2_1 RGD2_2 RGD2_3 RGD2_4
+BIN in VSS V = v(INP)
+RLAG in lag 1meg
+CLAG lag VSS {farads}
+BOUT OUT VSS V = v(lag)
+.ends
+"""
+
+
+def test_latch_gaps_are_read_four_row_times_after_each_edge(tmp_path, deck):
+    run_on_model(tmp_path / "run", deck, LAGGING.format(farads=f"{TAU / 1e6:g}"))
+    found = sim.printed(tmp_path / "run" / "run.log", LATCH)
+    settle = 4 * 3.6e-6
+    rise = 4000 * math.exp(-settle / TAU)
+    fall = (4000 - rise * math.exp(-100e-9 / TAU)) * math.exp(-settle / TAU)
+    assert found["error_rise_mv"] == [pytest.approx(rise, rel=1e-3)]
+    assert found["error_fall_mv"] == [pytest.approx(fall, rel=1e-3)]

@@ -84,18 +84,104 @@ def test_common_range_at_its_limit(shared, lookups, panel, tmp_path, shift, met)
         refused_on_write(replace(shared, relations=[relation]), panel, tmp_path / "out", "common_range")
 
 
+def offset(shared, lookups, pelgrom, losses=None, names=("tt",)):
+    at = {name: lookups[name] for name in names}
+    return sizing.offset_relation(shared.point, shared.devices, at, shared.passives, pelgrom,
+                                  losses or {name: 0.0 for name in names})
+
+
 @pytest.mark.parametrize("factor, met", [(1.001, False), (0.999, True)])
 def test_offset_at_its_limit(shared, lookups, pelgrom, panel, tmp_path, factor, met):
-    # every term is proportional to the Pelgrom coefficients, so scaling them all scales the offset
-    first = sizing.offset_relation(shared.point, shared.devices, lookups["tt"], shared.passives["tt"], pelgrom, "tt")
+    # with no body current every term is proportional to the Pelgrom coefficients
+    first = offset(shared, lookups, pelgrom)
     scale = 10.0 / first.value * factor
-    scaled = {name: value * scale for name, value in pelgrom.items()}
-    relation = sizing.offset_relation(shared.point, shared.devices, lookups["tt"], shared.passives["tt"], scaled,
-                                      "tt")
+    relation = offset(shared, lookups, {name: value * scale for name, value in pelgrom.items()})
     assert relation.value == pytest.approx(10.0 * factor, rel=1e-9)
     assert relation.met is met and (relation.margin > 0) is met
     if not met:
-        refused_on_write(replace(shared, relations=[relation]), panel, tmp_path / "out", "offset_code31")
+        refused_on_write(replace(shared, relations=[relation]), panel, tmp_path / "out", "offset")
+
+
+@pytest.mark.parametrize("extra, met", [(0.01, False), (-0.01, True)])
+def test_offset_mean_counts_inside_the_relation(shared, lookups, pelgrom, extra, met):
+    # the body current that brings |mean| + 3 sigma to 10 mV +- 0.01 mV, found by bisection
+    scale = 5.0 / offset(shared, lookups, pelgrom).value
+    small = {name: value * scale for name, value in pelgrom.items()}
+    low, high = 0.0, 1e-6
+    for _ in range(32):
+        middle = (low + high) / 2
+        if offset(shared, lookups, small, {"tt": middle}).value < 10.0 + extra:
+            low = middle
+        else:
+            high = middle
+    relation = offset(shared, lookups, small, {"tt": high})
+    assert relation.value == pytest.approx(10.0 + extra, abs=1e-6)
+    assert relation.met is met
+    assert "mean +" in relation.notes[0]
+
+
+def fixed_terms(values):
+    """Stands in for sizing.offset_terms: one term of the given 1 sigma (mV) for each region and code."""
+    def terms(point, devices, lookups, passive, pelgrom, region, code, body_loss=0.0, errors=None):
+        return {"pair": values[lookups][(region, code)]}, 0.0
+    return terms
+
+
+@pytest.mark.parametrize("largest, where", [(("low", 31), "b, low, code 31"), (("high", 0), "b, high, code 0"),
+                                            (("mid", 31), "a, mid, code 31")])
+def test_offset_picks_the_worst_region_code_and_corner(monkeypatch, shared, pelgrom, largest, where):
+    cases = [(region, code) for region in sizing.REGIONS for code in sizing.CODES]
+    values = {"a": {case: 1.0 + index * 0.01 for index, case in enumerate(cases)},
+              "b": {case: 1.0 + index * 0.02 for index, case in enumerate(reversed(cases))}}
+    corner = where.split(",")[0]
+    values[corner][largest] = 3.0
+    monkeypatch.setattr(sizing, "offset_terms", fixed_terms(values))
+    monkeypatch.setattr(sizing, "summing_errors", lambda *arguments: {})
+    relation = sizing.offset_relation(shared.point, shared.devices, {"a": "a", "b": "b"}, {"a": None, "b": None},
+                                      pelgrom, {"a": 0.0, "b": 0.0})
+    assert relation.value == pytest.approx(9.0)
+    assert relation.where == where
+
+
+@pytest.mark.parametrize("name", sizing.MISMATCH_NAMES)
+@pytest.mark.parametrize("value", ["missing", 0.0, float("nan"), "12"])
+def test_offset_and_latch_need_every_mismatch_coefficient(shared, lookups, pelgrom, name, value):
+    broken = dict(pelgrom)
+    if value == "missing":
+        del broken[name]
+    else:
+        broken[name] = value
+    with pytest.raises(sizing.SizingError, match=name):
+        offset(shared, lookups, broken)
+    with pytest.raises(sizing.SizingError, match=name):
+        sizing.latch_relation(shared.point, shared.devices, {"tt": lookups["tt"]}, shared.passives, broken,
+                              {"tt": (0.2, 0.4)})
+
+
+@pytest.mark.parametrize("factor, met", [(1.001, False), (0.999, True)])
+def test_latch_at_its_limit(shared, lookups, pelgrom, panel, tmp_path, factor, met):
+    # the ratio is proportional to the Pelgrom coefficients
+    def latch(coefficients):
+        return sizing.latch_relation(shared.point, shared.devices, {"tt": lookups["tt"]}, shared.passives,
+                                     coefficients, {"tt": (0.2, 0.4)})
+    first = latch(pelgrom)
+    scale = 1.0 / first.value * factor
+    relation = latch({name: value * scale for name, value in pelgrom.items()})
+    assert relation.value == pytest.approx(factor, rel=1e-9)
+    assert relation.met is met
+    if not met:
+        refused_on_write(replace(shared, relations=[relation]), panel, tmp_path / "out", "latch")
+
+
+def test_class_ab_branch_is_carried_whole(shared, lookups):
+    # the two control devices carry the folding branch between them, as do the two floating-source devices
+    biases = sizing.class_ab_biases(shared.point, shared.devices, lookups["tt"], 5.25)
+    branch = shared.point.i_fold * 1e-6
+    assert biases["M19"][5] + biases["M20"][5] == pytest.approx(branch, rel=0.01)
+    assert biases["M13"][5] + biases["M14"][5] == pytest.approx(branch, rel=1e-9)
+    # PG - NG leaves the output devices their gate voltages: about a volt each from the rails
+    _, pg, _, ng, _, _ = biases["M20"]
+    assert 0.5 < ng < 1.5 and 0.5 < 5.25 - pg < 1.5
 
 
 def phase(shared, lookups, point, names=("ff_cold", "sf_hot")):
@@ -123,9 +209,13 @@ def test_supply_current_at_its_limit(shared, panel, tmp_path, i_out, met):
         refused_on_write(replace(shared, relations=[relation]), panel, tmp_path / "out", "supply_current")
 
 
-def test_shared_point_meets_every_relation(shared):
+def test_shared_point_has_every_relation(shared):
     assert [relation.name for relation in shared.relations] == [
-        "charge_rate", "lever", "common_range", "offset_code31", "phase_margin", "supply_current"]
+        "charge_rate", "lever", "common_range", "offset", "latch", "phase_margin", "supply_current"]
+
+
+@pytest.mark.xfail(strict=True, reason="the sized point misses the offset and latch relations (doc/sizing_buf32.md)")
+def test_shared_point_meets_every_relation(shared):
     assert shared.misses == []
 
 
@@ -320,3 +410,12 @@ def test_copies_keep_their_ratio(lookups):
         copy_w = devices[name].w
         assert devices[name].l == devices["MPYU"].l
         assert copy_w == pytest.approx(base * ratio, abs=(0.025 if copy_w < 10 else 0.25) + 1e-9), name
+
+
+def test_study_writes_a_refused_point_and_says_so(shared, panel, tmp_path):
+    refused_on_write(shared, panel, tmp_path / "refused", "offset")
+    written = sizing.write(shared, panel, tmp_path / "study", spec=SPEC, study=True)
+    record = json.loads(written["sizes"].read_text())
+    assert record["refused"] == [relation.name for relation in shared.misses] == ["offset", "latch"]
+    assert "refused as a design point" in record["note"]
+    assert written["netlist"].is_file()

@@ -14,7 +14,7 @@ The buffer is the two-stage class-AB amplifier of the plan, built from the cells
 | input pairs | `inpair_n` (M1 on INP, M2 on INN), `inpair_p` (M3, M4), each with two `rgd_bank` | both pairs in parallel, banks crossed (RGD1 on M1 and M4) |
 | tails | MTN, MTP (1 uA each) and the boost devices MNTU, MNTD, MPTU, MPTD | quiescent tail plus the slew boost, all through the banks |
 | boost detectors | MDU1/MDU2 (NMOS pair, up) and MDD1/MDD2 (PMOS pair, down) with their loads | off at balance; the excess over a 1:3 threshold mirror drives the boost |
-| summing stage | M5, M6 (folding sources), M7, M8, M11, M12 (cascodes), M9, M10 (mirror) | folded cascode; both INP devices fold into the output branch |
+| summing stage | M5, M6 (folding sources), M7, M8, M11, M12 (cascodes), M9, M10 (mirror) | folded cascode; both INP devices fold into the output branch; the mirror is a 16 um device at gm/ID 6 |
 | folding share | MFAU, MFBU, MFAD, MFBD | an adaptive share of the boost into both folding nodes, so the output branch carries the boost |
 | class-AB | M13/M14 (floating source), M19/M20 (control), bias replicas MRP1/MRP2, MRN1/MRN2 | sets the output quiescent current and drives the output gates |
 | output | MPO, MNO | push-pull output |
@@ -50,40 +50,45 @@ made the boost four times too large.
 | output quiescent current, design | 7 uA |
 | class-AB bias branches | 0.25 uA each |
 | Miller capacitance | 2 x 22 um x 22 um, 0.98 pF each at tt |
-| bank | 0.69 um res_high_po, unit 57 um (27.4 kOhm at tt), R0 one unit |
-| R at code 0 and code 31, tt | 27.4 kOhm and 877 kOhm (units only, switches not counted) |
+| bank | 0.69 um res_high_po, unit 28 um (13.7 kOhm at tt), R0 two units |
+| R at code 0 and code 31, tt | 27.4 kOhm and 453 kOhm (units only, switches not counted) |
 | input devices | N 30 um / 2 um, P 40 um / 4 um |
-| mirror M9/M10 | 4.7 um / 8 um, gm/ID 10 |
+| mirror M9/M10 | 3.25 um / 16 um, gm/ID 6 |
 
 The P devices are larger than the plan's start point (160 um2 each against 100 um2) because their
-mismatch is the largest term of the offset relation at code 31. They are 4 um long rather than 2 um
+mismatch is the largest term of the offset at code 0. They are 4 um long rather than 2 um
 for the charge bench: with 75 um by 2 um the rising edge at ff_cold, 5.25 V slowed with the code at
 about half the pace of the falling edge, and no code kept both edges of the 0.3 kOhm line within half
 the untrimmed spread (see The gate before layout). The tail is half the plan's
 2 uA: that halves the folding current, which the offset relation multiplies by the whole bank, and the
-boost carries the slewing. R0 is one unit instead of three, because with 1 uA tails 1/gm is already
-about 100 kOhm and the step model put the code-0 rate below 95 % at ss_hot with three. The unit is
-twice the plan's length: with 49.875 um the short channel at code 31 still charged 0.19 points faster
-than the long one at code 0 on the rising edge at ff_cold, 5.25 V, in a transient of the sized netlist
-(scratch run), although the step model gave the lever 6 points. With 57 um the same transient gave
-94.99 % against 95.75 %.
+boost carries the slewing. R0 is two units of 28 um, the 27.4 kOhm of the earlier single 57 um unit,
+so code 0 is as before, while R_max is half of the 877 kOhm it was. That halves 1/Gm at code 31, which
+multiplies every current error of the summing stage (see Offset and latch at code 31).
 
 ## Relations
 
 Each relation is evaluated at its worst corner with the corner's tables and the kit's resistor and
 capacitor corners, which `ledgm size` measures with one ngspice run per corner (a unit resistor and one
-Miller capacitor). A point that misses any relation is refused: the command exits with status 2,
-names the relation and writes nothing. The figures below are the output of `make size` on this
-machine (2026-12-20, P devices 40 um by 4 um).
+Miller capacitor), and one more run per corner for the body currents of the class-AB devices. A point
+that misses any relation is refused: the command exits with status 2, names the relation and writes
+nothing. The figures below are the output of `make size` on this machine (2026-12-20).
 
 | relation | figure | limit | margin | where |
 | --- | --- | --- | --- | --- |
 | charge_rate, code 0, 1.8 kOhm | 95.15 % | 95 % | +0.15 % | ss_hot, 4.75 V, rising edge |
-| lever, 0.3 kOhm at code 31 against 1.8 kOhm at code 0 | 8.71 points | 0 | +8.71 | ff_cold, 5.25 V, rising edge |
-| common_range at code 31 | 0.94 V | 0 V | +0.94 V | ss_cold, 4.75 V |
-| offset_code31, 3 sigma | 9.55 mV | 10 mV | +0.45 mV | tt, code 31 |
+| lever, 0.3 kOhm at code 31 against 1.8 kOhm at code 0 | 0.28 points | 0 | +0.28 | ff_cold, 5.25 V, rising edge |
+| common_range at code 31 | 1.54 V | 0 V | +1.54 V | ss_cold, 4.75 V |
+| offset, abs(mean) + 3 sigma | 38.1 mV | 10 mV | -28.1 mV | ss_cold, 0.5 V, code 31 |
+| latch, 4 sigma of the boosted current error over the threshold | 14.1 | 1 | -13.1 | ss_cold, boost up, code 31 |
 | phase_margin, two-pole estimate at 20 pF | 51.2 deg | 45 deg | +6.2 deg | ff_cold, code 0 |
 | supply_current, sum of the design currents | 16.5 uA | 30 uA | +13.5 uA | tt |
+
+The sized point misses the offset and latch relations, so `ledgm size` refuses it. No point we tried
+meets the latch relation (see Offset and latch at code 31). `make size` therefore runs
+`ledgm size --study`, which prints the refusal (`REFUSED: the point misses offset, latch`), lists the
+two relations under `refused` in sizes.json and writes the build all the same, so that the benches
+measure the point and signoff judges it. The rows these relations stand for are open in
+signoff/pending.
 
 - **charge_rate** comes from the step model of `ledgm/stepmodel.py`: a Miller integrator fed by both
   pairs, each limited to min(I_tail + I_boost, V_head / R_bank), with the boost ramping over the detector
@@ -94,34 +99,147 @@ machine (2026-12-20, P devices 40 um by 4 um).
   where the P pair helps the N pair for longer.
 - **common_range** is the P pair's top (VDD - V_SG - V_drop - 0.2 V) less the N pair's bottom
   (V_GS + V_drop + 0.2 V), with V_GS at 0.5 uA and the body effect of V_drop + 0.2 V.
-- **offset_code31** is the plan's relation: the larger pair's sqrt(2) A_VT / sqrt(WL), the banks'
-  A_R over their area times V_drop, and two folding sources, each sigma_f I_fold (1/gm + R0 + R_max).
-  sigma_f of M5 is 0.166 %, from A_VT and the table's gm/ID of the five-device stack. V_drop at code 31
-  is 0.48 V.
+- **offset** and **latch** are described in the next section.
 - **phase_margin** uses the unity-gain frequency Gm_mid / C_c (Gm_mid twice a pair's Gm at code 0) and a
   second pole at gm_out / 20 pF. Cascoded Miller compensation places the second pole higher, so the
   loop bench's figures are above this estimate.
 - **supply_current** adds the quiescent currents drawn from VDD.
 
-### What the offset relation leaves out
+### The offset relation
 
-The plan's relation has two folding sources. The mirror M9/M10 below the cascodes carries the same
-current and its mismatch reaches the input the same way. `ledgm size` prints it beside the relation:
-at this point its sigma is 1.90 %, and with it the 3 sigma offset at code 31 would be about 79 mV. At
-code 0 the same term is divided by about 7 (1/gm plus a 27 kOhm bank instead of 877 kOhm), which
-still leaves the offset rows at code 0 at risk. A long mirror in
-strong inversion was tried and its gate pole, at about the loop's unity-gain frequency, made the steps
-overshoot (see Attempts). The mc bench now measures the offsets (The mismatch picture, below): at
-tt, 4.75 V and code 31 sigma is 18.5 mV at 0.5 V, against 3.2 mV from the plan's relation and 26 mV
-with the mirror added, so the relation as the plan writes it is six times short and the mirror term
-is not the whole story either. The next issue rebuilds this relation with every term.
+The input pairs see the summing stage through 1/Gm = 1/gm + R0 + R_c, about 0.58 MOhm at code 31 and
+0.15 MOhm at code 0 with the present bank, so every static current error of the summing stage
+reaches the input multiplied by it. The relation sums, at each corner, in each of the three regions
+of the mc bench (0.5 V, where only the P pair works; 2.2 V, both; 4.0 V, only the N pair) and at codes
+0 and 31:
+
+| term | 1 sigma at ss_cold, 0.5 V, code 31 | how it is counted |
+| --- | --- | --- |
+| pair | 1.96 mV | sqrt(2) A_VT / sqrt(WL) of each working pair, weighted by its share of Gm |
+| bank | 0.46 mV | sqrt(2) A_R / sqrt(area of the units in use) times V_drop = I_tail/2 R, weighted the same way |
+| M5/M6, folding sources | 1.58 mV | sqrt(2) sigma_I I through the whole Gm of the region, at 1 uA |
+| M9/M10, mirror | 11.96 mV | the same at 1.5 uA, the folding current plus the P pair's half tail at 0.5 V |
+| M7/M8 and M11/M12, cascodes | 0.01 mV or less | sqrt(2) sigma_VT times the output conductance of the source under each |
+| mean | +1.45 mV | the body current that one folding branch loses and the other does not, through Gm |
+
+Each matched pair counts at its current in the region where that current is largest (sigma_I is A_VT
+/ sqrt(WL) times the table's gm/ID at that current), so the relation is the worst of the three
+regions, the two codes and the five corners of the tables (tt, ss_hot, ss_cold, ff_cold, sf_hot). The
+folding shares and tail boosts are off at balance and add no term. The mean comes from an ngspice
+operating point of M19, M20, M13 and M14 alone, each at the voltages the class-AB translinear loops
+give them at 5.25 V (`class_ab_biases`): the current each loses to its body is the current into its
+body source. The NMOS M20 carries almost all of the right branch at 3.4 V from drain to source, and
+its impact-ionisation current leaves the output branch while the left branch, carried by the PMOS
+M13, loses almost nothing. For the issue-13 point the relation gave a mean of 6.7 mV at tt and
+11.7 mV at sf_hot against 5.16 and 6.06 mV of systematic offset measured by the review (5.4 nA in M20
+in an operating point of the sized netlist at tt, 5.25 V). At the sized point, with half the bank, it
+gives 3.8 mV at tt and 6.6 mV at sf_hot, 0.5 V, code 31. Letting M19 carry the right branch instead
+(MRN2 30 times M20, MRP2 0.3 times M19) brought the mean below 0.05 mV and the dc error at sf_hot,
+5.25 V down to 2.95 mV, but it made the probed loop gain negative at the lowest frequency at 0.2 V in
+11 of the 12 runs of the loop bench (a whole signoff run of that point), as in attempt 5 under
+Attempts below, so it was taken out again.
+
+The relation reads high where the mirror runs in moderate inversion. For the issue-13 point it gave
+a sigma of 33.2 mV at tt, 0.5 V, code 31 against 18.5 mV from the mc bench at 4.75 V, and an
+operating point of each of those 20 samples showed why: the difference of the currents of M9 and
+M10 had a sigma of 18.9 nA (1.22 % of 1.54 uA), against 2.25 % from A_VT and the table's gm/ID of
+8.3, while 100 pairs of the same 4.7 um by 8 um device gave A_VT = 12.5 mV um from their threshold
+voltages (scratch runs). The kit's mismatch moves the current less than gm/ID times the threshold
+shift once the device leaves weak inversion. `tests/test_offset_relation.py` compares the
+relation's sigma at tt, 0.5 V, code 31 with the mc bench's over 20 samples on the sized build and
+requires a ratio between 0.65 and 1.55, which a factor of 2 either way would leave. At the sized
+point the relation gives 9.60 mV and the bench 6.10 mV at 4.75 V (signoff's seeds), a ratio of 1.57,
+so the case misses by a little and stands in the tests as a strict xfail. The relation is high for
+the reason above, and it errs towards refusing a point.
+
+### The latch relation
+
+While the boost is on, every device that carries boosted current puts its mismatch into the folding
+nodes. At code 31 the pair can take back only what its bank lets through, so the plan's criterion is
+that 4 sigma of the summed current error of those devices, through 1/Gm at code 31 of the weaker pair,
+stays below the detector's threshold (the start of the window, 0.18 to 0.22 V over the corners). The
+devices are the shares (MFAU/MFBU for the up boost, MFAD/MFBD for the down boost) at 20 uA each, the
+folding sources at 1 uA, the cascodes and the mirror at the folding current plus the share and the P
+pair's half tail. At the sized point the shares alone give 1.1 uA sigma (Pelgrom and the table's
+gm/ID of a 40 um by 1 um device at 20 uA), so 4 sigma through 0.58 MOhm is 2.6 V against 0.18 V.
+The relation is fourteen times over, and it stays 9 to 26 times over for every candidate below,
+because the share term does not depend on the summing stage.
+
+## Offset and latch at code 31
+
+The mc bench on the issue-13 point put the code-31 offsets three to six times over the rows and let
+some samples hold their output hundreds of mV off, and the review found that tuning that circuit
+would not close it (doc/design_review.rst, R12 to R16). We judged the plan's candidates in the
+relations first. The table gives the relations of `ledgm size` for each (a scratch script that ran
+`size_buffer` on each point, 2026-12-20); the lever and charge_rate come from the step model.
+
+| candidate | charge_rate (%) | lever (points) | offset (mV) | where | latch |
+| --- | --- | --- | --- | --- | --- |
+| A: issue-13 point (unit 57 um, R0 one unit, mirror 4.7 um / 8 um at gm/ID 10) | 95.15 | 8.71 | 132.4 | ss_cold, 0.5 V | 25.6 |
+| B: less bank (unit 28 um, R0 two units, so R0 stays and R_max halves) | 95.15 | 0.28 | 74.0 | ss_cold, 0.5 V | 14.2 |
+| C: matched mirror (three 16 um devices in series at gm/ID 4) | 95.15 | 8.71 | 29.0 | sf_hot, 4.0 V | 25.3 |
+| D: B and C | 95.15 | 0.28 | 17.9 | sf_hot, 4.0 V | 14.1 |
+| E: D with M19 carrying the class-AB branch | 95.15 | 0.28 | 14.0 | ss_cold, 4.0 V | 14.1 |
+| F: B with a 16 um mirror at gm/ID 6 (the sized point) | 95.15 | 0.28 | 38.1 | ss_cold, 0.5 V | 14.1 |
+| G: F with a boost of 8 and shares of 12 | 94.80 | 0.04 | 38.1 | ss_cold, 0.5 V | 11.0 |
+
+Halving R_max halves every summing-stage term and the latch ratio, and the step model leaves the
+lever 0.28 points. A mirror that matches like the folding sources takes out the largest term. The
+mean term grows with the large mirror (11.5 mV in C), because its higher V_GS lifts B and with it the
+split of the left floating source, and M19 carrying the branch (E) removes it. Smaller boosts and
+shares (G, and shares of 10 with a boost of 6, which gave 9.98) cost the code-0 rate and leave the
+latch relation far over, because the share term does not depend on the summing stage. No candidate
+meets the latch relation: that needs shares that follow the pair, which we did not find.
+
+D and E came closest in the offset relation, and the schematic agreed at tt (E at 5.25 V: 10.2, 6.2
+mV at 0.5 and 2.2 V; D at 4.75 V: 9.9, 5.8 and 9.2 mV, 20 samples each, scratch runs of the mc bench).
+Three changes of structure built on them were then run on the schematic, each through `signoff sim`
+of the mc and charge benches at the corners named (scratch builds, not kept):
+
+1. The matched mirror of E. The code-0 steps overshot (charge bench: 95.6 to 102.4 % at ss_hot,
+   4.75 V, 95.8 to 106.2 % at fs_cold, 5.25 V), and spread_ratio came to 0.56 to 0.99 at those corners.
+   At sf_hot, 5.25 V several samples held their output near 0 V with 2.2 V at the input, and
+   error_rise_mv reached 3.8 V. An operating point of one such sample (sample 5, in a build of E whose
+   detector devices were 0.42 um wide instead of 0.5 um) shows the mechanism: the
+   up boost is on, the mirror must carry 13 uA with 0.5 V on its drain, so its gate B rises to 5.15 V,
+   the floating source M13/M14 has 27 mV across it, FA rises to 5.18 V, the share MFAU leaves
+   saturation and carries 7.3 uA against 12.0 uA in MFBU, and that difference holds the output down.
+2. E with the boost routed round the mirror: four NMOS share sinks at GA and GB (MGAU, MGBU, MGAD,
+   MGBD, 12 uA each at full boost, copies of the detectors' excess) took 60 % of each share out of the
+   branch again above the mirror. At sf_hot, 5.25 V no sample latched (error_rise_mv at most 4.5 mV,
+   offsets 8.9, 6.6 and 29.3 mV), but at tt, 4.75 V the operating points at 2.2 V found the output at
+   the rail in several of the samples run, at both codes, the code-0 rate at ss_hot, 4.75 V fell to 94.10 %, and
+   at fs_cold, 5.25 V one edge did not move (-1.0 %) while the other reached 118 %. The NMOS sinks and
+   the PMOS shares drift apart over the corners, and where the sinks take more than the shares give,
+   the folding branches starve.
+3. E with a follower (MH, 2 uA, biased by MHB) driving the mirror's gates, so that the mirror's area
+   would cost less speed. The code-0 steps rang: 89.9 to 101.5 % at ss_hot, 4.75 V, 90.9 to 112.8 %
+   at ff_cold, 5.25 V and 88.5 to 112.0 % at fs_cold, 5.25 V, below the charge_rate row.
+
+The mirror's area and its speed pull against each other: at gm/ID 4 in three 16 um devices its gate
+pole slows the code-0 steps, and at gm/ID 10 in 8 um its mismatch is the whole code-31 offset. We
+sized it in between as one 16 um device at gm/ID 6 (F, 3.25 um wide, sigma 0.79 % at 1.5 uA at tt
+by the relation) and kept half the bank. A single 16 um mirror at gm/ID 6 and two 16 um devices at gm/ID 5
+were compared on the charge bench (scratch runs, both with M19 carrying the class-AB branch as in E):
+the first left spread_ratio at 0.10 at ss_hot,
+4.75 V, 0.62 at ff_cold, 5.25 V and 0.59 at fs_cold, 5.25 V, the second 0.40, 0.74 and 0.69. A unit of
+33 um instead of 28 um brought ff_cold, 5.25 V to 0.45 but left fs_cold at 0.65 and raised the
+offsets (31.1 mV at 0.5 V, code 31, ss_cold, 5.25 V, against 27.2 mV), so it was not taken. The class-AB control of E was dropped for the loop bench, as above.
+The sized point is therefore F with the issue-13 class-AB ratios, which `ledgm size` refuses for
+its offset (38.1 mV) and latch (14.1) relations and `make size` writes with `--study`. The gate
+before layout below gives its figures.
+
+The step model follows the change: it takes R0 and R_c of the bank at each code from the point, so
+it now models two 28 um units in R0 and 33 at code 31, and its test against a transient of the
+schematic at code 0 (`tests/test_buf32_schematic.py`) runs on the new netlist. The mirror and the
+class-AB control are not in the model.
 
 ## The benches
 
 `templates/*.sp` are rendered by `ledgm/benches.py`, which takes the sweep, the input levels, the
 codes, the routing lines and the loads from the `about` text of the rows they serve and refuses a
-template that prints a figure no row names. Besides the locked rows, `signoff/buf32.toml` holds one
-row of our own, `rate_monotonic` (below).
+template that prints a figure no row names. Besides the locked rows, `signoff/buf32.toml` holds
+rows of our own: `rate_monotonic`, `latch_rise` and `latch_fall` (below).
 
 - **dc**: unity gain, Vin from 0.2 to 4.3 V in 0.1 V steps, one sweep per code; it prints error_mv and
   iq_ua once per code.
@@ -152,6 +270,13 @@ row of our own, `rate_monotonic` (below).
   so it assumes neither the direction of the trim nor that it crosses zero, and prints
   offset_trimmed_mv for the better code of the pair at the sign change (or of the two ends, with a
   line saying so, where the offset keeps its sign).
+  Between the offsets and the trim the same run takes the charge rows' 4 V step at code 31, from 0.3 V
+  up to 4.3 V and back, through the 1.8 kOhm line into 3 kOhm and 220 pF (the load hangs on OUT for the
+  whole deck and carries no dc current), and prints error_rise_mv and error_fall_mv, |Vout - Vin|
+  four row times (14.4 us) after each edge. Our rows `latch_rise` and `latch_fall` require at most
+  50 mV in every one of the 20 samples, at all six corners and both supplies: a healthy sample has
+  settled to its offset by then, and a sample whose boost holds itself on has not. The step shares the
+  mc run so that the models load once; it adds 1 to 2.5 s to a run of about 12 s.
 - **rout**: characterisation only, so `signoff run` leaves it out. A 1 A ac current into OUT in unity
   gain gives the closed-loop output impedance at 1 Hz (rout_dc_ohm) and at the frequency where the
   longest line's panel load settles, 1 / (2 pi (1.8 kOhm + 3 kOhm) 220 pF) = 150.7 kHz (rout_ohm), at
@@ -182,69 +307,59 @@ another sizes file would be simulated without a word.
 
 ## Figures on the schematic
 
-The figures below come from `make bench-signoff` on this machine (2026-12-20), a whole
-`signoff run signoff/buf32.toml` on the schematic of the sized point, read from its run folders in
+The figures below come from `make bench-signoff` on this machine (2026-12-20, the sized point F), a
+whole `signoff run signoff/buf32.toml` on the schematic, read from its run folders in
 build/signoff/buf32/spec. Each cell is the worst of its run: of the 32 codes (dc), of the 32 codes
 and three input levels (loop), of both edges (charge_rate). The codes are those the charge bench's
 search found for the 1.05 and 0.3 kOhm lines (the 1.8 kOhm line runs at code 0).
 
 | corner, VDD | dc_error max (mV) | iq max (uA) | pm_20p min (deg) | pm_220p min (deg) | charge_rate min (%) | spread_ratio rising, falling | codes 1.05, 0.3 kOhm | rate_monotonic |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt, 4.75 V | 0.92 | 18.61 | 78.7 | 77.6 | 95.52 | 0.043, 0.047 | 8, 12 | 1 |
-| tt, 5.25 V | 6.13 | 19.13 | 78.6 | 77.6 | 95.56 | 0.315, 0.354 | 9, 14 | 1 |
-| ss_hot, 4.75 V | 1.49 | 18.82 | 80.5 | 77.8 | 95.40 | 0.078, 0.067 | 6, 9 | 1 |
-| ss_hot, 5.25 V | 9.11 | 19.30 | 80.3 | 77.9 | 95.45 | 0.256, 0.373 | 7, 11 | 1 |
-| ss_cold, 4.75 V | 0.15 | 20.98 | 82.1 | 81.1 | 95.52 | 0.217, 0.037 | 6, 9 | 1 |
-| ss_cold, 5.25 V | 2.40 | 21.60 | 82.1 | 81.2 | 95.56 | 0.256, 0.196 | 6, 10 | 0 |
-| ff_cold, 4.75 V | 0.34 | 21.18 | 77.4 | 78.1 | 95.69 | 0.041, 0.067 | 11, 17 | 1 |
-| ff_cold, 5.25 V | 3.10 | 23.24 | 77.7 | 78.4 | 95.72 | 0.312, 0.301 | 12, 19 | 1 |
-| sf_hot, 4.75 V | 1.22 | 16.65 | 75.8 | 74.8 | 95.31 | 0.016, 0.101 | 8, 12 | 1 |
-| sf_hot, 5.25 V | 9.34 | 17.04 | 75.5 | 74.9 | 95.36 | 0.252, 0.172 | 9, 14 | 1 |
-| fs_cold, 4.75 V | 0.18 | 23.38 | 75.5 | 74.1 | 95.72 | 0.531, 0.604 | 9, 15 | 0 |
-| fs_cold, 5.25 V | 2.69 | 24.15 | 79.7 | 78.8 | 95.84 | 1.152, 1.078 | 9, 18 | 0 |
+| tt, 4.75 V | 0.43 | 18.61 | 73.7 | 73.2 | 95.46 | 0.214, 0.150 | 16, 24 | 1 |
+| tt, 5.25 V | 3.35 | 19.13 | 73.6 | 73.2 | 95.50 | 0.452, 0.492 | 18, 28 | 1 |
+| ss_hot, 4.75 V | 0.70 | 18.82 | 76.1 | 73.9 | 95.38 | 0.143, 0.179 | 12, 19 | 1 |
+| ss_hot, 5.25 V | 4.98 | 19.30 | 75.9 | 73.9 | 95.42 | 0.454, 0.378 | 14, 21 | 1 |
+| ss_cold, 4.75 V | 0.04 | 20.98 | 77.6 | 76.9 | 95.52 | 0.177, 0.133 | 12, 19 | 1 |
+| ss_cold, 5.25 V | 1.29 | 21.60 | 77.6 | 77.0 | 95.56 | 0.340, 0.245 | 13, 20 | 1 |
+| ff_cold, 4.75 V | 0.13 | 21.18 | 71.6 | 72.9 | 95.65 | 0.277, 0.076 | 22, 31 | 1 |
+| ff_cold, 5.25 V | 1.67 | 23.24 | 71.9 | 73.1 | 95.68 | 0.618, 0.188 | 24, 31 | 1 |
+| sf_hot, 4.75 V | 0.33 | 16.65 | 71.0 | 70.9 | 95.25 | 0.079, 0.022 | 16, 24 | 1 |
+| sf_hot, 5.25 V | 4.63 | 17.04 | 70.7 | 70.9 | 95.29 | 0.295, 0.337 | 19, 28 | 1 |
+| fs_cold, 4.75 V | 0.06 | 23.38 | 75.5 | 75.5 | 95.65 | 0.765, 0.789 | 19, 31 | 0 |
+| fs_cold, 5.25 V | 1.49 | 24.15 | 75.4 | 75.5 | 95.77 | 0.633, 0.603 | 18, 29 | 1 |
 
-Every dc, loop and charge_rate value is met on the schematic, and spread_ratio is met at every
-corner but fs_cold. The phase margins are far above the relation's two-pole estimate (51.2 degrees),
-because the cascoded Miller capacitors move the second pole up. The dc error is the thin one: at
-5.25 V and code 31 it grows from about 3 mV in the middle of the range to 9.34 mV at Vin 0.2 V
-(sf_hot), where only the P pair works and Gm at code 31 is smallest. The margin of 0.66 mV is
-unlikely to survive extraction, so the dc error at code 31 and 5.25 V is the first figure to watch
-once the layout exists. The codes never rise as the line gets longer (code_monotonic is 1 at every
+Every dc, loop and charge_rate value is met on the schematic. Halving the bank took the dc error at
+code 31 and 5.25 V from 9.34 mV to 4.98 mV (ss_hot), because Gm at code 31, which divides every
+static error of the summing stage, doubled. charge_rate is 95.25 % at sf_hot, 4.75 V, 0.06 points
+below the issue-13 point. The codes never rise as the line gets longer (code_monotonic is 1 at every
 corner).
 
-At fs_cold, and at ss_cold with 5.25 V, the rising edge of the 0.3 kOhm line does not slow steadily
-with the code. At fs_cold, 4.75 V it charges to 98.18 % at code 8, 98.74 % at code 12 and 98.40 % at
-code 14, while the falling edge falls from 97.42 % to 94.34 % over the same codes. Transients of the
-sized netlist at fs_cold, 4.75 V (scratch runs that read the currents of the pair, the boost copies,
-the shares and the output devices every few hundred ns) show why. The N tail's boost MNTU carries 12
-to 17 uA while each folding share carries 7.4 uA, so the N pair draws more from the folding nodes
-than the shares put in. The cascodes M7 and M8 and the mirror then carry no current, nothing pulls
-the output gate back, and the output PMOS still sources 340 uA after the output has passed 4.3 V: the
-output overshoots to 4.52 V at code 8 and 4.48 V at code 12, and the code moves the timing of the
-overshoot as much as the rate. The search keeps the code whose worse edge is closest, but no code
-brings both edges within half the untrimmed spread, so spread_ratio at fs_cold misses and
-rate_monotonic reads 0. A boost whose share follows what the pair actually draws is one of the
-changes of structure of the next issue, and both rows stay in signoff/pending with these figures.
+The price is the lever. With half the bank the 0.3 kOhm line needs code 24 at tt and code 31 at
+ff_cold, 4.75 V, and at ff_cold, 5.25 V no code slows its rising edge enough: spread_ratio is 0.618
+there. At fs_cold it misses on both edges at both supplies (0.765 and 0.789 at 4.75 V, 0.633 and
+0.603 at 5.25 V), and rate_monotonic reads 0 at fs_cold, 4.75 V, the overshoot of the issue-13
+point: the N tail's boost outruns the folding shares, the folding branches starve and the output
+overshoots after the rising edge. Both rows stay in signoff/pending with these figures.
 
 The step model against a transient of the schematic (`tests/test_buf32_schematic.py`, tt, 4.75 V,
-1.8 kOhm):
+1.8 kOhm, the sized point F):
 
 | code | edge | schematic | step model |
 | --- | --- | --- | --- |
-| 0 | rising | 95.52 % | 95.56 % |
-| 0 | falling | 95.77 % | 95.59 % |
-| 31 | rising | 77.26 % | 71.97 % |
-| 31 | falling | 79.45 % | 72.32 % |
+| 0 | rising | 95.46 % | 95.56 % |
+| 0 | falling | 95.73 % | 95.59 % |
+| 31 | rising | 89.36 % | 85.79 % |
+| 31 | falling | 88.56 % | 85.99 % |
 
-At code 0 the model is within 0.18 points, inside the test's tolerance of 1 point. At code 31 the
-model is 5.3 to 7.1 points slow, a known miss that the test keeps as a strict xfail. The model's
-pair is one degenerated transconductor with the bank of the code, and it has no impact ionisation in
-the PMOS pair, whose drain current at 3 to 4 V from source to drain is well above its channel current
-in the kit's models. Because the model is slow at code 31, its lever margin (8.7 points) overstates
-the real one. With the first sized point (P devices 75 um by 2 um) the transient at ff_cold, 5.25 V
-gave 0.76 points (94.99 % for 0.3 kOhm at code 31 against 95.75 % for 1.8 kOhm at code 0, scratch
-run); with 40 um by 4 um the rising edge of the 0.3 kOhm line reaches 95.54 % at code 24 against
-95.72 % (scratch run), and the charge bench finds code 19 at that corner.
+At code 0 the model is within 0.14 points, inside the test's tolerance of 1 point. At code 31 it is
+2.6 to 3.6 points slow (5.3 to 7.1 points for the issue-13 point with twice the bank), a known miss
+that the test keeps as a strict xfail. The model's pair is one degenerated transconductor with the
+bank of the code, and it has no impact ionisation in the PMOS pair, whose drain current at 3 to 4 V
+from source to drain is well above its channel current in the kit's models. Because the model is
+slow at code 31, its lever margin (0.28 points) overstates the real one, which the charge bench
+finds short at ff_cold, 5.25 V. The test that the tolerance can tell a swapped edge needs the two
+edges more than a point apart, and they are 0.3 points apart at code 0 and now 0.8 points at code
+31, so both of its cases are strict xfails.
 
 ## Output impedance against 1/gm + R_GD
 
@@ -309,38 +424,59 @@ and were refused (offset_code31 10.67 mV, phase_margin 42.7 degrees). P devices 
 96.43 %, about the same as 40 um by 4 um, with an offset_code31 margin of +0.19 mV; 20 um by 4 um was
 refused (10.93 mV). The tables stop at 4 um, so longer P devices were not tried.
 
-The rows that fs_cold misses (spread_ratio) and the offset rows at code 31 are not gate rows of this
-step, and are recorded in signoff/pending with their figures.
+The rows that fs_cold missed (spread_ratio) and the offset rows at code 31 were not gate rows of
+that step.
+
+3. The point of issue 14 (F in Offset and latch at code 31): half the bank and a 16 um mirror at gm/ID 6.
+   The plan's gate now also holds the mc bench over 20 samples at both codes at tt, ss_hot, ff_cold
+   and sf_hot at both supplies, and the latch rows at all six corners. `make bench-signoff` ran all of
+   it in one `signoff run` on the schematic (2026-12-20, 276 ngspice runs, figures read from its run
+   folders). charge, dc and loop are in the table of Figures on the schematic: every dc, loop and
+   charge_rate row is met, spread_ratio misses at ff_cold, 5.25 V (0.618) and fs_cold (0.789 at
+   4.75 V), and rate_monotonic reads 0 at fs_cold, 4.75 V. The mc bench (abs(mean) + 3 sigma of each
+   offset in mV, and the largest error four row times after each edge of the latch step):
+
+| corner, VDD | low, code 0 | mid, code 0 | high, code 0 | low, code 31 | mid, code 31 | high, code 31 | error_rise max | error_fall max | samples past 50 mV in the step |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, 4.75 V | 6.7 | 3.7 | 5.4 | 20.0 | 9.6 | 12.5 | 8.0 | 13.8 | none |
+| tt, 5.25 V | 6.2 | 3.8 | 3.8 | 18.9 | 8.9 | 8.2 | 5.6 | 10.9 | none |
+| ss_hot, 4.75 V | 6.2 | 3.7 | 5.2 | 17.1 | 9.5 | 11.3 | 7.9 | 13.3 | none |
+| ss_hot, 5.25 V | 6.0 | 3.9 | 3.9 | 17.6 | 9.1 | 8.5 | 5.6 | 11.9 | none |
+| ss_cold, 4.75 V | 7.4 | 3.8 | 5.5 | 28.3 | 14.3 | 17.0 | 10.2 | 17.4 | none |
+| ss_cold, 5.25 V | 7.1 | 3.8 | 190.8 | 27.1 | 12.3 | 1760.9 | 9.3 | 16.1 | none |
+| ff_cold, 4.75 V | 7.1 | 3.8 | 5.6 | 22.9 | 10.8 | 13.7 | 10.0 | 14.3 | none |
+| ff_cold, 5.25 V | 6.7 | 3.8 | 3.9 | 21.4 | 10.4 | 937.3 | 9.3 | 12.7 | none |
+| sf_hot, 4.75 V | 5.5 | 3.7 | 5.3 | 14.3 | 8.9 | 10.9 | 106.9 | 12.0 | 7 |
+| sf_hot, 5.25 V | 5.4 | 3.8 | 3.9 | 14.4 | 8.6 | 8.2 | 6.0 | 10.2 | none |
+| fs_cold, 4.75 V | 7.2 | 3.8 | 5.4 | 25.9 | 12.7 | 16.2 | 9.4 | 15.9 | none |
+| fs_cold, 5.25 V | 6.9 | 3.8 | 3.8 | 24.5 | 11.6 | 1647.0 | 25.1 | 14.5 | none |
+
+   Every code-0 offset holds (7.4 mV or less) except at 4.0 V at ss_cold, 5.25 V, where the operating
+   point of sample 17 sits 265 mV below its input. At code 31 the offsets came down from 39 to 69 mV
+   at 0.5 V to 14 to 28 mV, still over the rows, because the mirror's error (0.79 % at tt by the
+   relation) is multiplied by 0.58 MOhm. At 4.0 V and 5.25 V the operating point puts the output 0.2
+   to 1.08 V above the input in 8 samples at ss_cold, 2 at ff_cold and 5 at fs_cold, a second dc
+   solution in which the down boost holds itself on. The latch step leaves 16 of the 240 runs more
+   than 50 mV off before the change (958.7 mV at worst) and one after it: sample 7 at sf_hot, 4.75 V
+   reads 106.9 mV at 14.4 us, and a rerun of its deck with twice the settling time reads 3.0 mV, so its
+   boost lets go late. latch_fall is met (17.4 mV).
+
+The gate is not passed: spread_ratio, rate_monotonic, the code-31 offsets, offset_high_code0 and
+latch_rise miss, so by the plan the buffer goes back to review with these figures before any layout.
+Each row stays in signoff/pending with its figure and cause.
 
 ## The mismatch picture
 
 `make bench` runs the mc bench over 20 samples at tt, ss_hot, ff_cold and sf_hot, both supplies, on
 the schematic of the sized point (2026-12-20, signoff's seeds), and writes doc/mismatch_buf32.md with
-the mean, sigma and abs(mean) + 3 sigma of every row at every corner, and the samples past 100 mV.
-Nothing was tuned on it. In short (abs(mean) + 3 sigma in mV):
-
-| corner, VDD | low, code 0 | mid, code 0 | high, code 0 | low, code 31 | mid, code 31 | high, code 31 | trimmed | samples past 100 mV |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt, 4.75 V | 8.7 | 3.4 | 3.6 | 55.6 | 26.7 | 343.6 | 3.4 | 15 (high, code 31) |
-| tt, 5.25 V | 9.2 | 3.6 | 3.4 | 59.5 | 28.2 | 23.5 | 3.6 | none |
-| ss_hot, 4.75 V | 7.8 | 3.4 | 3.6 | 47.9 | 26.8 | 27.4 | 3.4 | none |
-| ss_hot, 5.25 V | 8.5 | 3.7 | 3.5 | 53.1 | 28.9 | 23.7 | 3.7 | none |
-| ff_cold, 4.75 V | 9.2 | 3.4 | 3.6 | 66.9 | 27.6 | 33.7 | 3.4 | none |
-| ff_cold, 5.25 V | 9.4 | 3.5 | 3.4 | 69.3 | 28.4 | 281.2 | 3.5 | 2 and 14 (high, code 31) |
-| sf_hot, 4.75 V | 6.5 | 3.4 | 3.6 | 39.1 | 328.0 | 553.4 | 3.4 | 18 (mid and high, code 31) |
-| sf_hot, 5.25 V | 7.2 | 3.7 | 3.5 | 44.3 | 347.5 | 23.4 | 3.7 | 18 (mid, code 31) |
-
-At code 0 every row holds, with 0.6 mV to spare at 0.5 V (ff_cold, 5.25 V), where only the P pair
-works and the mirror's error is largest. At code 31 sigma is 13 to 22 mV at 0.5 V and about 9 mV
-at 2.2 and 4.0 V where no sample latched, three to six times what the rows allow, and five samples
-of the 160 sit 230 to 770 mV off their input in the operating point, the latch that the plan
-describes. The trim never moves: one step of RGD1 - RGD2 shifts the offset at 2.2 V by about
-16 mV, while the untrimmed offset at code 0 has a sigma of about 1.1 mV, so the search keeps d = 0 in
-every sample and offset_trimmed equals offset_mid_code0. The stretch row (3 mV) stays out of reach
-for that reason. The whole `signoff run` of `make bench-signoff` also runs ss_cold and
-fs_cold. There offset_low_code0 comes to 9.86 mV (ss_cold, 5.25 V), 0.14 mV inside the row, and
-offset_high_code0 misses at ss_cold, 5.25 V (166.5 mV) because sample 17 sits 231 mV below its input
-at 4.0 V, a code-0 case of the same latch.
+the mean, sigma and abs(mean) + 3 sigma of every figure at every corner, the latch step's included,
+and the samples past 100 mV. With the same seeds its figures equal those of the signoff run in the
+gate table above. At code 31 sigma is 4.2 to 6.9 mV at 0.5 V (13 to 22 mV at the issue-13 point),
+and sample 7 at sf_hot, 4.75 V is the one whose latch step reads past 100 mV. The trim never moves:
+one step of RGD1 - RGD2 shifts the offset by about I_tail/2 R_unit, 7 mV with the half-size unit by
+that estimate (16 mV was measured at 2.2 V with the 57 um unit), while the untrimmed offset at code 0
+has a sigma of about 1.25 mV, so the search keeps d = 0 in every sample,
+offset_trimmed equals offset_mid_code0 and the stretch row (3 mV) stays out of reach for that reason.
 
 ## Attempts
 
