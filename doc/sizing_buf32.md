@@ -475,8 +475,10 @@ gate table above. At code 31 sigma is 4.2 to 6.9 mV at 0.5 V (13 to 22 mV at the
 and sample 7 at sf_hot, 4.75 V is the one whose latch step reads past 100 mV. The trim never moves:
 one step of RGD1 - RGD2 shifts the offset by about I_tail/2 R_unit, 7 mV with the half-size unit by
 that estimate (16 mV was measured at 2.2 V with the 57 um unit), while the untrimmed offset at code 0
-has a sigma of about 1.25 mV, so the search keeps d = 0 in every sample,
-offset_trimmed equals offset_mid_code0 and the stretch row (3 mV) stays out of reach for that reason.
+has a sigma of about 1.25 mV, so at these four corners the search keeps d = 0 in every sample and
+offset_trimmed equals offset_mid_code0. The signoff run's fs_cold, 5.25 V is the exception, with
+offset_trimmed at 21.1 mV 3 sigma (CI run of commit 6e31c06, read from its stretch-row note). The
+stretch row (3 mV) stays out of reach.
 
 ## Attempts
 
