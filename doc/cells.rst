@@ -71,8 +71,12 @@ row with the dummies' terminals on the supply. The NMOS row sits in a p+ guard r
 PMOS row sits in its own n-well whose only tap is its n+ guard ring on VDD.
 
 The banks' unit strips form one array with a dummy strip at each end. The two banks of a pair are
-interleaved block by block (R0, then segment 0 to 4), alternating which bank leads, so that a
-gradient along the array falls on both. Within a block the strips run as a serpentine on met1.
+interleaved strip by strip within each segment (R0, then segment 0 to 4) in the order A, B, B, A,
+so that the two banks' parts of every segment share a centroid and a gradient along the array falls
+on both alike; the one-strip segment 0 is A, B and its neighbours alternate which bank leads. Each
+bank's part of a segment runs as a serpentine: neighbouring strips of one bank are joined on met1,
+and a link that steps over the other bank's two strips runs on met3 above them, on via1 and via2
+stacks whose met2 the router keeps its verticals away from.
 Below the array sit the switch rows: the NMOS row over its p+ tap strip, then the PMOS row in an
 n-well over its n+ tap strip.
 

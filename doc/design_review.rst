@@ -29,6 +29,9 @@ the step of the plan that will. The figures come from the runs named in doc/sizi
        is recorded in doc/sizing_buf32.md. It missed at ff_cold, 5.25 V with the first sized point
        and was met with the second. With the half-size bank of the change of structure (R12) it
        misses there again (0.618) and at fs_cold (0.789), which is listed in signoff/pending.
+       On buf32's extracted netlist (``make bench-signoff-extracted``, 2026-12-20) it misses at
+       fs_cold (1.37 at 5.25 V) and at tt and ff_cold, 5.25 V (0.51 and 0.53), also in
+       signoff/pending.
    * - R2
      - The code-0 charging rate had no margin: 94.9 % at ss_hot and ss_cold, 4.75 V, against 95 %.
      - blocks charge_rate
@@ -40,6 +43,8 @@ the step of the plan that will. The figures come from the runs named in doc/sizi
        layout in doc/sizing_buf32.md). The code-0 switch resistance was measured on the plan's
        start-point bank: R(0) 74.8 kOhm against 69.8 kOhm of R0 alone (``make bank``, tt, BOT at
        1.0 V, 1 uA), so the five closed gates add about 5 kOhm.
+       On buf32's extracted netlist charge_rate is 94.98 % at sf_hot at both supplies, 0.02
+       points short (``make bench-signoff-extracted``, in signoff/pending).
    * - R3
      - Retuning for R1 and R2 pushed V_drop to 1.2 to 2.5 V, so at ss_cold, 4.75 V and code 31
        neither pair works between 2.07 and 2.45 V.
@@ -50,6 +55,7 @@ the step of the plan that will. The figures come from the runs named in doc/sizi
        (common_range relation; at the sized point the overlap is 1.16 V and V_drop 0.42 V). The dc
        bench on the schematic at ss_cold, 4.75 V, code 31 is ``test_dc_code31_ss_cold`` in
        ``tests/test_buf32_schematic.py``.
+       On buf32's extracted netlist dc_error is 2.33 mV at most (ss_hot, 5.25 V).
    * - R4
      - At code 31 the folding sources' mismatch is multiplied by the whole bank, giving 3 sigma
        offsets of 13 to 32 mV against 10 mV.
@@ -60,6 +66,9 @@ the step of the plan that will. The figures come from the runs named in doc/sizi
        sources, the mirror and the cascodes, and refuses the sized point. The mc bench runs 20 samples
        at both codes at all six corners in ``signoff run``; the figures and the change of structure
        are in doc/sizing_buf32.md, and the offset rows at code 31 stay in signoff/pending.
+       On buf32's extracted netlist the code-31 rows are far worse (30.6 mV at 0.5 V, and
+       samples held off their input at 2.2 and 4.0 V), while the code-0 rows are met (9.0, 5.3 and
+       6.6 mV); finding L3 below.
    * - R5
      - gm_out / 20 pF about 2 Gm_mid / C_c could not hold within 30 uA with C_c = 1 pF; p2/wu came
        to 0.8 to 1.1.
@@ -68,6 +77,7 @@ the step of the plan that will. The figures come from the runs named in doc/sizi
      - ``ledgm size`` holds the phase-margin relation at ff_cold and sf_hot (two-pole estimate at
        20 pF, 50.4 degrees at the sized point). The loop bench on the schematic at Vin 2.2 V, code 0,
        ff_cold and sf_hot is ``test_phase_margin_mid_range_code0`` in ``tests/test_buf32_schematic.py``.
+       On buf32's extracted netlist pm_20p is 62.1 degrees at least (sf_hot, 5.25 V).
    * - R6
      - The CI budget counted bench CPU minutes only; a full signoff run is about 540 ngspice runs
        per design, about 120 minutes on 2 cores.
@@ -77,6 +87,9 @@ the step of the plan that will. The figures come from the runs named in doc/sizi
        is timed with its run count and CPU time in doc/benchmarks.md. The benches' own faults
        (rgd_switch_short, input_half_width, miller_quarter) are not planted yet, so their runs are
        not in that count.
+       The same run on buf32's extracted netlist (``make bench-signoff-extracted``) took 3546 s on
+       8 cores and 26849 s of CPU time, more than CI may take, so CI judges the rows on the
+       schematic and checks buf32's layout with drc, lvs and pex (finding L4 below).
    * - R7
      - ``ledgm bench --corners tt,ss,ff,sf,fs`` names corners the lock does not define, and
        signoff sim stops.
@@ -114,12 +127,14 @@ the step of the plan that will. The figures come from the runs named in doc/sizi
      - Recorded by signoff's lvs figures at the sized point (unit 28 um, two units in R0):
        inpair_n 6951 um2 and inpair_p 7271 um2, each with two banks and their switches, and
        rgd_bank 2809 um2 alone (make bench-signoff, 2026-12-20), against 9891, 11137 and 4364 um2
-       with the 57 um unit. The area row of buf32 is measured once the buffer is drawn.
+       with the 57 um unit. buf32 as drawn is 50231 um2, of which the banks and their switches are
+       10852 um2 (doc/layout_buf32.md); the area row (stretch) stays out of reach.
    * - R11
      - rgd_switch_short is caught only if the shorted bit is set in the codes the search finds.
      - the fault may catch nothing
      - The MSB switch of one RGD1 bank is shorted.
-     - Nothing yet. The fault rgd_switch_short comes with the buffer's layout and the charge bench.
+     - Nothing yet. The buffer is laid out now, but the fault rgd_switch_short is not planted; it
+       stays in signoff/pending.
    * - R12
      - Smaller summing current, mirror degeneration and a larger C_c cannot bring the code-31 offset
        to 10 mV; the mirror carries the folding current plus the P pair's half tail at 0.5 V.
@@ -176,3 +191,63 @@ the step of the plan that will. The figures come from the runs named in doc/sizi
        at all six corners and both supplies over 20 samples. The planted fault boost_one_side (a
        5 uA copy of the up boost into FB only) is caught by ``ledgm latch`` at tt
        (``tests/test_latch.py``). Both rows miss on the schematic and are in signoff/pending.
+
+Findings of the layout step
+---------------------------
+
+These came up while buf32 was laid out (doc/layout_buf32.md). They were found by the layout's own
+checks and runs, not by a review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The up detector pair MDU1/MDU2 was sized at 0.5/8 um, so its halves for a common-centroid
+       pair would be 0.25 um wide, below the kit's 0.42 um.
+     - no matched layout of the detector
+     - ``ledgm size`` sizes the pair at 16 um for the same gm/ID, 1.0/16 um. On the schematic this
+       moved offset_mid_code31 from 14.3 to 172.2 mV (samples held by the boost) and latch_rise
+       from 106.9 to 36.9 mV (``make bench-signoff``, 2026-12-20); not studied further.
+     - The detector_n group in ``tests/test_layout_buf32.py`` (centroids within 5 nm on the GDS).
+   * - L2
+     - Rows of 20 um tall PMOS units in one n-well leave diffusion more than 15 um from the ring
+       (LU.3, 36 errors in the folding block).
+     - blocks drc of buf32
+     - A tap strip of the ring's kind between the rows of every block of more than one row.
+     - drc of buf32 in ``make signoff``.
+   * - L3
+     - The extracted dc_error differs from the schematic's (1.86 against 4.63 mV at code 31,
+       sf_hot, 5.25 V) because every matched device is drawn as parallel units, which the binned
+       models simulate at the unit's width. The wiring has no part in it.
+     - the schematic's figures do not carry over to the layout
+     - Not fixed: the schematic keeps its one-device form, and the extracted run judges the layout
+       as drawn (L5).
+     - ``tests/test_extracted_figure.py``: merging the extracted units back into one device per
+       group gives the schematic's figure within 0.05 mV, and removing the wiring capacitance
+       changes nothing.
+   * - L4
+     - signoff's extraction with wire resistance (``parasitics = "rc"``) gives 34343 resistors and
+       7490 capacitors, and one dc bench run took more than 14 minutes of CPU time; with wiring
+       capacitance alone a whole signoff run took 3546 s on 8 cores and 26849 s of CPU time.
+     - the spec rows can't be judged on the layout within CI
+     - CI judges the rows on the schematic and runs drc, lvs and pex on buf32's layout;
+       ``make bench-signoff-extracted`` judges them on the "c" extraction; the rc netlist is run at
+       one point.
+     - ``tests/test_extracted_figure.py`` (the rc figure within 0.05 mV of the c figure at code 31,
+       sf_hot, 5.25 V); the item is open in signoff/pending under ledgm:layout.
+   * - L5
+     - On the extracted netlist 27 of 240 mismatch samples latch after the rising step (996 mV at
+       sf_hot, 4.75 V) against 1 on the schematic, the code-31 offsets are hundreds of millivolts
+       at 2.2 and 4.0 V, and charge_rate is 94.98 % at sf_hot.
+     - blocks latch_rise, offset_*_code31 and charge_rate on the layout
+     - Not fixed. The boost's ratioed devices are drawn with unequal finger widths, so the binned
+       models give them other ratios than the schematic's single devices (L3); drawing them from
+       equal unit fingers in schematic and layout is the next step.
+     - ``make bench-signoff-extracted``; the rows are in signoff/pending with their extracted
+       figures.

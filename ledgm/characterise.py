@@ -107,8 +107,9 @@ def rout_table(entry, estimates):
 
 
 def characterise(build, bench_names, corner_names=None, vdd=None, samples=None, seed=None, schematic=False,
-                 tables_folder="build/gmid", cells="build/cells", out=None):
+                 tables_folder="build/gmid", cells=None, out=None):
     build = Path(build)
+    cells = Path(cells) if cells else build
     name, netlist = sim.design(build)
     config = sim.config_of(name)
     sim.check_cells(config, netlist, cells)

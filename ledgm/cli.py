@@ -22,18 +22,24 @@ def _kit(name):
 
 def cmd_schematic(args):
     from . import schematic
-    design = sizes.load(args.sizes)
+    design = sizes.load_build(args.build)
     process = _kit(args.kit or design.kit)
-    for name, path in schematic.build(design, process, args.out).items():
+    for name, path in schematic.build(design, process, args.build).items():
         print(f"{name}: {path}")
 
 
 def cmd_layout(args):
     from .layout import cells
-    design = sizes.load(args.sizes)
+    design = sizes.load_build(args.build)
     process = _kit(args.kit or design.kit)
-    for name, path in cells.build(design, process, args.out).items():
+    for name, path in cells.build(design, process, args.build).items():
         print(f"{name}: {path}")
+    area = Path(args.build) / "buf32.area.json"
+    if area.is_file():
+        table = json.loads(area.read_text())
+        print(f"area of buf32 (bounding box): {table.pop('buf32'):.0f} um2")
+        for part, value in table.items():
+            print(f"  {part:<30} {value:8.0f} um2")
 
 
 def cmd_bank(args):
@@ -125,7 +131,8 @@ def _supplies(text):
 
 def cmd_trim(args):
     lines = trim.routing(args.rrouting)
-    record = trim.trim(args.build, lines, corner_names=_list(args.corner), vdd=_supplies(args.vdd), cells=args.cells)
+    record = trim.trim(args.build, lines, corner_names=_list(args.corner), vdd=_supplies(args.vdd), cells=args.cells,
+                       schematic=args.schematic)
     print(f"trim codes of {record['design']}, from the charge bench's search")
     print(trim.table(record))
     print(f"trim: {Path(args.build) / 'trim.json'}")
@@ -144,7 +151,7 @@ def cmd_bench(args):
 
 def cmd_latch(args):
     found, misses = latch.check(args.build, corner_names=_list(args.corner), vdd=_supplies(args.vdd), cells=args.cells,
-                                out=args.out)
+                                out=args.out, schematic=args.schematic)
     print(f"latch step of the {latch.BENCH} bench at code 31, without mismatch (mV)")
     print(latch.table(found))
     for line in misses:
@@ -168,14 +175,12 @@ def parser():
     commands = top.add_subparsers(dest="command", required=True)
 
     schematic = commands.add_parser("schematic", help="write and netlist the cells' xschem schematics")
-    schematic.add_argument("sizes", help="sizes file (JSON)")
-    schematic.add_argument("--out", default="build/cells")
+    schematic.add_argument("build", help="build folder of the design (ledgm size writes it); the cells go there too")
     schematic.add_argument("--kit", help="kit name; default: the sizes file's")
     schematic.set_defaults(run=cmd_schematic)
 
-    layout = commands.add_parser("layout", help="draw the cells' layouts")
-    layout.add_argument("sizes", help="sizes file (JSON)")
-    layout.add_argument("--out", default="build/cells")
+    layout = commands.add_parser("layout", help="draw the layouts of the design")
+    layout.add_argument("build", help="build folder of the design (ledgm size writes it); the GDS go there too")
     layout.add_argument("--kit", help="kit name; default: the sizes file's")
     layout.set_defaults(run=cmd_layout)
 
@@ -231,7 +236,8 @@ def parser():
                         help="routing lines, comma-separated, in Ohm or with k for kOhm; the longest is the reference")
     search.add_argument("--corner", default="tt", help="corner, or process for each of its corners; commas for more")
     search.add_argument("--vdd", help="supplies (V), comma-separated; default: those of the charge rows")
-    search.add_argument("--cells", default="build/cells", help="folder of the cells' netlists (ledgm schematic)")
+    search.add_argument("--schematic", action="store_true", help="the schematic even where there is a layout")
+    search.add_argument("--cells", help="folder of the cells' netlists (ledgm schematic); default: BUILD")
     search.set_defaults(run=cmd_trim)
 
     character = commands.add_parser("bench", help="characterise a build folder over corners and mismatch")
@@ -243,7 +249,7 @@ def parser():
     character.add_argument("--seed", type=int, help="another draw of samples (signoff sim --seed)")
     character.add_argument("--schematic", action="store_true", help="the schematic even where there is a layout")
     character.add_argument("--tables", default="build/gmid", help="folder of ledgm tables, for 1/gm + R_GD")
-    character.add_argument("--cells", default="build/cells", help="folder of the cells' netlists (ledgm schematic)")
+    character.add_argument("--cells", help="folder of the cells' netlists (ledgm schematic); default: BUILD")
     character.add_argument("--out", help="folder for the runs and the tables; default: BUILD/bench")
     character.set_defaults(run=cmd_bench)
 
@@ -251,7 +257,8 @@ def parser():
     step.add_argument("build", help="build folder of the design (ledgm size writes it)")
     step.add_argument("--corner", default="tt", help="corner, or process for each of its corners; commas for more")
     step.add_argument("--vdd", help="supplies (V), comma-separated; default: those of the latch rows")
-    step.add_argument("--cells", default="build/cells", help="folder of the cells' netlists (ledgm schematic)")
+    step.add_argument("--schematic", action="store_true", help="the schematic even where there is a layout")
+    step.add_argument("--cells", help="folder of the cells' netlists (ledgm schematic); default: BUILD")
     step.add_argument("--out", help="folder for the runs; default: BUILD/latch")
     step.set_defaults(run=cmd_latch)
 

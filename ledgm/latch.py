@@ -62,10 +62,13 @@ def judge(log, limits, where):
     return values, misses
 
 
-def check(build, corner_names=("tt",), vdd=None, cells="build/cells", out=None):
+def check(build, corner_names=("tt",), vdd=None, cells=None, out=None, schematic=False):
     """Run the mc bench without mismatch at the corners named and judge every run's latch figures.
-    Returns [{corner, vdd, figures}] and the lines of the misses."""
+    Returns [{corner, vdd, figures}] and the lines of the misses. The cells are the build folder's unless
+    another folder is given. signoff sim takes the extracted layout where there is one, and the
+    schematic throughout where schematic is set."""
     build = Path(build)
+    cells = Path(cells) if cells else build
     name, netlist = sim.design(build)
     config = sim.config_of(name)
     sim.check_cells(config, netlist, cells)
@@ -73,7 +76,7 @@ def check(build, corner_names=("tt",), vdd=None, cells="build/cells", out=None):
     supplies = list(vdd) if vdd else supplies
     chosen = sim.pick_corners(list(corner_names), Path("signoff") / f"{name}.limits.toml")
     spec = sim.run(config, [BENCH], Path(out) if out else build / "latch", build=build, cells=cells,
-                   corner_names=chosen, vdd=supplies, samples=0)
+                   corner_names=chosen, vdd=supplies, samples=0, schematic=schematic)
 
     found, misses = [], []
     for (corner, supply, sample), run in sorted(sim.runs(spec, BENCH, chosen).items()):

@@ -82,11 +82,11 @@ def check_cells(config, netlist, cells):
     for name in names:
         path = Path(cells) / f"{name}.spice"
         if not path.is_file():
-            raise SimError(f"{path}: missing (run ledgm schematic SIZES --out {cells})")
+            raise SimError(f"{path}: missing (run ledgm schematic {netlist.parent})")
         drawn = subcircuits(path).get(name.lower())
         if drawn is None or drawn != inside.get(name.lower()):
             raise SimError(f"{path} differs from {name} in {netlist}; the cells were drawn from another sizes "
-                           f"file (run ledgm schematic with the build folder's sizes.json --out {cells})")
+                           f"file (run ledgm schematic {netlist.parent})")
     return names
 
 

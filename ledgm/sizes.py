@@ -164,3 +164,30 @@ def load(path):
         return parse(tree, str(path))
     except SizesError as error:
         raise SizesError(f"{path}: {error}") from None
+
+
+def require_buffer(design):
+    """The sizes given, once they hold every device and capacitor of the buffer's topology."""
+    from . import buffer
+    where = design.path or "the sizes"
+    if not design.devices and not design.capacitors:
+        raise SizesError(f"{where}: buffer is missing, so no device of {design.design} is sized "
+                         f"(ledgm size writes them)")
+    missing = [name for name in buffer.TOPOLOGY if name not in design.devices]
+    missing += [name for name in buffer.CAPACITORS if name not in design.capacitors]
+    if missing:
+        raise SizesError(f"{where}: the buffer lacks {', '.join(missing)}")
+    return design
+
+
+def load_build(folder):
+    """The sizes of a build folder (its sizes.json), which must size the whole buffer."""
+    folder = Path(folder)
+    if not folder.exists():
+        raise SizesError(f"{folder}: no such build folder (ledgm size writes it)")
+    if not folder.is_dir():
+        raise SizesError(f"{folder} is not a build folder; give the folder that holds sizes.json")
+    path = folder / "sizes.json"
+    if not path.is_file():
+        raise SizesError(f"{folder}: no sizes.json (ledgm size writes it)")
+    return require_buffer(load(path))

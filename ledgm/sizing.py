@@ -96,7 +96,7 @@ def _roles(point):
         "M9": (MAX_L, 1, fold, 6.0), "M10": (MAX_L, 1, fold, 6.0),
         "M20": (1.0, 1, branch, 18.28), "M19": (1.0, 1, branch, 18.49),
         "MNO": (1.0, 1, point.i_out, 16.48), "MPO": (1.0, 1, point.i_out, 16.81),
-        "MDU1": (8.0, 1, point.i_detector / 2, 4.66), "MDU2": (8.0, 1, point.i_detector / 2, 4.66),
+        "MDU1": (MAX_L, 1, point.i_detector / 2, 4.66), "MDU2": (MAX_L, 1, point.i_detector / 2, 4.66),
         "MDD1": (8.0, 1, point.i_detector / 2, 3.79), "MDD2": (8.0, 1, point.i_detector / 2, 3.79),
         "MPYU": (1.0, 1, point.i_detector / 2, 15.02), "MNYD": (1.0, 1, point.i_detector / 2, 15.37),
     }

@@ -82,9 +82,12 @@ def read_run(log, lines):
             "code_monotonic": figures["code_monotonic"][0], "rate_monotonic": figures["rate_monotonic"][0]}
 
 
-def trim(build, lines, corner_names=("tt",), vdd=None, cells="build/cells"):
-    """Run the charge deck with these routing lines (Ohm) at the corners named and write trim.json."""
+def trim(build, lines, corner_names=("tt",), vdd=None, cells=None, schematic=False):
+    """Run the charge deck with these routing lines (Ohm) at the corners named and write trim.json.
+    The cells are the build folder's unless another folder is given. signoff sim takes the extracted
+    layout where there is one, and the schematic throughout where schematic is set."""
     build = Path(build)
+    cells = Path(cells) if cells else build
     name, netlist = sim.design(build)
     config = sim.config_of(name)
     sim.check_cells(config, netlist, cells)
@@ -97,7 +100,7 @@ def trim(build, lines, corner_names=("tt",), vdd=None, cells="build/cells"):
     path = folder / "charge.sp"
     path.write_text(deck)
     spec = sim.run(config, ["charge"], folder / "sim", build=build, cells=cells, corner_names=chosen, vdd=vdd,
-                   defines={"charge_deck": path})
+                   defines={"charge_deck": path}, schematic=schematic)
     found = []
     for (corner, supply, sample), run in sorted(sim.runs(spec, "charge", chosen).items()):
         if sample is not None:

@@ -1,3 +1,4 @@
+import json
 import os
 import subprocess
 from pathlib import Path
@@ -8,8 +9,9 @@ from ledgm import kit, sizes
 
 ROOT = Path(__file__).resolve().parent.parent
 START = ROOT / "tests" / "cases" / "buf32_start.json"
-# the sizes that make builds the cells from; ledgm size writes them
-SIZED = ROOT / "build" / "buf32" / "sizes.json"
+# the build folder that make draws the cells into; ledgm size writes its sizes.json
+BUILD = ROOT / "build" / "buf32"
+SIZED = BUILD / "sizes.json"
 
 
 @pytest.fixture(scope="session")
@@ -24,23 +26,23 @@ def start():
 
 @pytest.fixture(scope="session")
 def built():
-    """The sized point, which the cells under build/cells are drawn from."""
+    """The sized point, which the cells in its build folder are drawn from."""
     if not SIZED.is_file():
         raise FileNotFoundError(f"{SIZED} is missing; run make size (make test does)")
     return sizes.load(SIZED)
 
 
 @pytest.fixture(scope="session")
-def built_cells(sky130, built):
-    """The cells' GDS and netlists under build/cells, drawn now where they are missing."""
-    cells = ROOT / "build" / "cells"
-    wanted = [cells / f"{name}.{suffix}" for name in ("rgd_bank", "inpair_n", "inpair_p") for suffix in ("gds", "spice")]
+def built_cells(built):
+    """The build folder build/buf32 with the cells' GDS and netlists, drawn now where they are missing."""
+    wanted = [BUILD / f"{name}.{suffix}" for name in ("rgd_bank", "inpair_n", "inpair_p") for suffix in ("gds", "spice")]
+    wanted.append(BUILD / "buf32.gds")
     if not all(path.is_file() for path in wanted):
-        from ledgm import schematic
-        from ledgm.layout import cells as layout
-        schematic.build(built, sky130, cells)
-        layout.build(built, sky130, cells)
-    return cells
+        from ledgm import cli
+        for command in ("schematic", "layout"):
+            if cli.main([command, str(BUILD)]) != 0:
+                raise RuntimeError(f"ledgm {command} {BUILD} failed; its error is in the captured stderr")
+    return BUILD
 
 
 @pytest.fixture(scope="session")
@@ -52,6 +54,28 @@ def extracted(built_cells):
         subprocess.run(["signoff", "extract", "signoff/buf32.toml", "rgd_bank"], cwd=ROOT, check=True,
                        env=dict(os.environ))
     return netlist
+
+
+def whole():
+    """The start point with every device and capacitor of the buffer sized, as a tree."""
+    from ledgm import buffer
+    data = json.loads(START.read_text())
+    data["buffer"] = {
+        "devices": {name: {"w_um": 2.0, "l_um": 1.0, "stack": 1} for name in buffer.TOPOLOGY},
+        "capacitors": {name: {"w_um": 20.0, "l_um": 20.0} for name in buffer.CAPACITORS},
+    }
+    return data
+
+
+def write_build(folder, data):
+    """A build folder holding only sizes.json, from a tree or as the text given."""
+    folder.mkdir(parents=True)
+    (folder / "sizes.json").write_text(json.dumps(data) if isinstance(data, dict) else data)
+    return folder
+
+
+def listing(folder):
+    return sorted((path.name, path.stat().st_mtime_ns) for path in folder.iterdir())
 
 
 def run_on_model(folder, deck, model, timeout=600):

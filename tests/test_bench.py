@@ -89,3 +89,11 @@ def test_verdict_is_the_last_line(stdout, fine):
     else:
         with pytest.raises(bench.BenchError, match="verdict"):
             bench.verdict_of(stdout)
+
+
+@pytest.mark.parametrize("define", ["buf32_layout", "no name=x", "=build/buf32/buf32.gds"])
+def test_signoff_refuses_a_garbled_define(tmp_path, define):
+    doc = tmp_path / "benchmarks.md"
+    with pytest.raises(bench.BenchError, match="NAME=VALUE"):
+        bench.signoff("signoff/buf32.toml", doc, [define])
+    assert not doc.exists()

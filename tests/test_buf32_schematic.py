@@ -71,7 +71,8 @@ def signoff_sim(out, bench, *options, timeout):
 
 
 def check_cells(runs):
-    """The configuration takes the subcells from build/cells, so every run must hold the cells of buf32.spice."""
+    """The configuration takes the subcells from $cells, the build folder, so every run must hold the cells
+    of buf32.spice."""
     sized = subcircuits(BUILD / "buf32.spice")
     folders = sorted(runs.glob("*/cells.spice"))
     if not folders:
@@ -84,13 +85,13 @@ def check_cells(runs):
 
 
 @pytest.fixture(scope="session")
-def loop_runs(tmp_path_factory):
+def loop_runs(tmp_path_factory, built_cells):
     out = tmp_path_factory.mktemp("loop")
     return signoff_sim(out, "loop", "--corner", ",".join(LOOP_CORNERS), timeout=3600)
 
 
 @pytest.fixture(scope="session")
-def dc_run(tmp_path_factory):
+def dc_run(tmp_path_factory, built_cells):
     out = tmp_path_factory.mktemp("dc")
     return signoff_sim(out, "dc", "--corner", "ss_cold", "--at", "vdd=4.75", timeout=1800)
 

@@ -46,7 +46,8 @@ def test_pin_drops_onto_nearby_rail_only():
     board.pins["VSS"] += [(2.0, 0.0), (4.0, 30.0)]
     board.route(LEVELS + [round(30 + 0.35 * step, 3) for step in range(10)])
     assert_spaced(board)
-    near = [v for v in board.verticals if v.at == 2.0]
+    # the router keeps a zero-length wire at every pin; the drop is the one with length
+    near = [v for v in board.verticals if v.at == 2.0 and v.high > v.low]
     assert near and near[0].low == -2.0 and near[0].high == 0.0
     # the far pin goes by a track, which a strap joins to the rail
     assert [track.net for track in board.tracks] == ["VSS"]
@@ -59,4 +60,47 @@ def test_blocked_pins_fail():
     board.pins["A"] += [(0.0, 0.0), (5.0, 0.0)]
     board.pins["B"] += [(0.1, 0.0), (7.0, 0.0)]
     with pytest.raises(canvas.RouteError, match="attempts"):
+        board.route(LEVELS, attempts=3)
+
+
+def test_zones_get_their_own_tracks_and_a_riser():
+    board = make()
+    board.zones = [(-10.0, 5.0), (25.0, 40.0)]
+    board.pins["A"] += [(0.0, 0.0), (4.0, 0.0), (1.0, 30.0), (6.0, 30.0)]
+    levels = LEVELS + [round(25 + 0.35 * step, 3) for step in range(40)]
+    board.route(levels)
+    assert_spaced(board)
+    heights = sorted({track.at for track in board.tracks})
+    assert len(heights) == 2 and heights[0] < 5.0 < 25.0 < heights[1]
+    assert any(v.low == heights[0] and v.high == heights[1] for v in board.verticals)
+
+
+def test_a_wide_net_keeps_its_width_and_spacing():
+    board = make()
+    board.wide = {"OUT"}
+    board.heavy.add(("OUT", 0.0, 0.0))
+    board.pins["OUT"] += [(0.0, 0.0), (6.0, 0.0)]
+    board.pins["A"] += [(1.2, 0.0), (8.0, 0.0)]
+    board.route(LEVELS)
+    out = [v for v in board.verticals if v.net == "OUT" and v.at == 0.0 and v.high > v.low]
+    assert out and out[0].width == canvas.WIDE
+    # the narrow pin 0.6 um past the wide vertical's edge is left where it is
+    a = [v for v in board.verticals if v.net == "A" and v.at == 1.2]
+    assert a and abs(a[0].at - out[0].at) >= (canvas.WIDE + 0.3) / 2 + 0.14 - 1e-9
+    tracks = [t for t in board.tracks if t.net == "OUT"]
+    assert tracks and all(t.width == canvas.WIDE for t in tracks)
+
+
+@pytest.mark.parametrize("gap, fails", [(0.83, True), (0.85, False)])
+def test_a_wide_pin_needs_room_for_its_width(gap, fails):
+    """A heavy OUT pin's 1.1 um vertical beside a 0.3 um one needs (1.1 + 0.3) / 2 + 0.14 = 0.84 um."""
+    board = make()
+    board.wide = {"OUT"}
+    board.heavy.add(("OUT", 0.0, 0.0))
+    board.pins["OUT"] += [(0.0, 0.0), (0.0, -6.0)]
+    board.pins["A"] += [(gap, 0.0), (gap, -6.0)]
+    if fails:
+        with pytest.raises(canvas.RouteError):
+            board.route(LEVELS, attempts=3)
+    else:
         board.route(LEVELS, attempts=3)

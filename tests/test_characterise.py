@@ -1,11 +1,12 @@
 import json
 import re
+import shutil
 import statistics
 
 import pytest
 
 from conftest import ROOT
-from ledgm import benches, characterise, cli, sim
+from ledgm import benches, characterise, cli, sim, tools
 
 LIMITS = ROOT / "signoff" / "buf32.limits.toml"
 DECK = ROOT / "build" / "buf32" / "mc.sp"
@@ -29,7 +30,7 @@ def test_a_made_up_corner_is_an_error():
         sim.pick_corners(["tt", "nokit_cold"], LIMITS)
 
 
-def test_bench_with_a_made_up_corner_runs_nothing(capsys):
+def test_bench_with_a_made_up_corner_runs_nothing(capsys, built_cells):
     assert cli.main(["bench", "build/buf32", "--corners", "tt,xx"]) == 2
     assert "no corner 'xx'" in capsys.readouterr().err
 
@@ -150,19 +151,19 @@ def test_a_garbled_sizes_file_fails(tmp_path):
         sim.design(tmp_path)
 
 
-# the cells that signoff takes from the cells folder
+# the cells that signoff takes from the build folder
 
 CONFIG = ROOT / "signoff" / "buf32.toml"
 NETLIST = ROOT / "build" / "buf32" / "buf32.spice"
 
 
-def test_the_drawn_cells_match_the_netlist():
-    assert sim.check_cells(CONFIG, NETLIST, ROOT / "build" / "cells") == ["rgd_bank", "inpair_n", "inpair_p"]
+def test_the_drawn_cells_match_the_netlist(built_cells):
+    assert sim.check_cells(CONFIG, NETLIST, built_cells) == ["rgd_bank", "inpair_n", "inpair_p"]
 
 
-def test_cells_from_another_sizes_file_are_refused(tmp_path):
+def test_cells_from_another_sizes_file_are_refused(tmp_path, built_cells):
     for name in ("rgd_bank", "inpair_n", "inpair_p"):
-        text = (ROOT / "build" / "cells" / f"{name}.spice").read_text()
+        text = (built_cells / f"{name}.spice").read_text()
         if name == "rgd_bank":
             text = re.sub(r"\bL=([\d.]+)", lambda match: f"L={float(match.group(1)) + 1:g}", text, count=1)
         (tmp_path / f"{name}.spice").write_text(text)
@@ -213,3 +214,27 @@ def test_a_voided_run_or_a_failed_command_fails(tmp_path, monkeypatch, code, pri
     fake_signoff(tmp_path, monkeypatch, code, printout, spec)
     with pytest.raises(sim.SimError):
         sim.run(CONFIG, ["mc"], tmp_path / "out")
+
+
+# --schematic on signoff sim's command line, with a stand-in for the tool so that nothing is simulated
+
+@pytest.mark.parametrize("command", ["trim", "latch"])
+@pytest.mark.parametrize("flag", [[], ["--schematic"]])
+def test_schematic_reaches_signoff_sim(tmp_path, monkeypatch, capsys, built_cells, command, flag):
+    build = tmp_path / "buf32"
+    build.mkdir()
+    for name in ("sizes.json", "buf32.spice"):
+        shutil.copy(built_cells / name, build / name)
+    asked = []
+
+    def stand_in(line, error, **options):
+        asked.append(line)
+        raise error("stand-in for signoff sim")
+
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(sim.shutil, "which", lambda name: f"/usr/bin/{name}")
+    monkeypatch.setattr(tools, "run", stand_in)
+    assert cli.main([command, str(build), "--cells", str(built_cells), "--vdd", "4.75", *flag]) == 2
+    assert "stand-in for signoff sim" in capsys.readouterr().err
+    assert len(asked) == 1 and asked[0][:2] == ["signoff", "sim"]
+    assert ("--schematic" in asked[0]) == bool(flag)

@@ -2,6 +2,8 @@ import pytest
 
 from ledgm import cli, kit
 
+from conftest import listing, whole, write_build
+
 
 def test_sky130_files(sky130):
     assert sky130.models.name == "sky130.lib.spice"
@@ -16,12 +18,13 @@ def test_unknown_kit_fails(capsys):
     assert "nokit" in capsys.readouterr().err
 
 
-def test_layout_with_unknown_kit_writes_nothing(tmp_path, capsys):
-    from conftest import START
-    out = tmp_path / "build" / "cells"
-    assert cli.main(["layout", str(START), "--out", str(out), "--kit", "nokit"]) == 2
+@pytest.mark.parametrize("command", ["layout", "schematic"])
+def test_unknown_kit_writes_nothing(tmp_path, capsys, command):
+    folder = write_build(tmp_path / "buf32", whole())
+    before = listing(folder)
+    assert cli.main([command, str(folder), "--kit", "nokit"]) == 2
     assert "nokit" in capsys.readouterr().err
-    assert not out.exists()
+    assert listing(folder) == before
 
 
 def test_missing_pdk_root(monkeypatch):

@@ -10,7 +10,6 @@ from ledgm import benches, cli, latch, sim
 
 CONFIG = ROOT / "signoff" / "buf32.toml"
 PATCH = ROOT / "tests" / "faults" / "boost_one_side.patch"
-CELLS = ROOT / "build" / "cells"
 BUILT = ROOT / "build" / "buf32"
 
 
@@ -105,26 +104,27 @@ def test_a_build_folder_without_netlist_fails(tmp_path, capsys):
 
 # The planted fault against the built netlist, both at tt and 4.75 V without mismatch. The patched copy
 # is built by the fault's own build command, and takes the tables, the cells and the .venv from this
-# project, none of which the patch touches.
+# project, none of which the patch touches. Both run on the schematic, because the patch adds MFXU to
+# buf32.spice only and buf32.gds in the cells folder stays as it was drawn.
 
-def run_check(build, out, monkeypatch, project=ROOT):
+def run_check(build, out, monkeypatch, cells, project=ROOT):
     monkeypatch.chdir(project)
-    found, _ = latch.check(build, corner_names=["tt"], vdd=[4.75], cells=CELLS, out=out)
+    found, _ = latch.check(build, corner_names=["tt"], vdd=[4.75], cells=cells, out=out, schematic=True)
     assert [(entry["corner"], entry["vdd"]) for entry in found] == [("tt", 4.75)]
     return found[0]["figures"]
 
 
-def test_the_built_netlist_does_not_latch(tmp_path, monkeypatch, limits):
+def test_the_built_netlist_does_not_latch(tmp_path, monkeypatch, limits, built_cells):
     build = tmp_path / "buf32"
     build.mkdir()
     for name in ("sizes.json", "buf32.spice"):
         shutil.copy(BUILT / name, build / name)
     benches.write_decks(build)
-    figures = run_check(build, tmp_path / "latch", monkeypatch)
+    figures = run_check(build, tmp_path / "latch", monkeypatch, built_cells)
     assert all(figures[figure] <= limits[figure][1] for figure in latch.FIGURES), figures
 
 
-def test_the_planted_fault_latches(tmp_path, monkeypatch, limits):
+def test_the_planted_fault_latches(tmp_path, monkeypatch, limits, built_cells):
     fault = next(entry for entry in tomllib.loads(CONFIG.read_text())["fault"] if entry["name"] == "boost_one_side")
     assert ROOT / fault["patch"] == PATCH
 
@@ -144,5 +144,5 @@ def test_the_planted_fault_latches(tmp_path, monkeypatch, limits):
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     assert "XMFXU " in (project / "build" / "buf32" / "buf32.spice").read_text()
 
-    figures = run_check(project / "build" / "buf32", tmp_path / "latch", monkeypatch, project)
+    figures = run_check(project / "build" / "buf32", tmp_path / "latch", monkeypatch, built_cells, project)
     assert any(figures[figure] > limits[figure][1] for figure in latch.FIGURES), figures

@@ -11,7 +11,6 @@ from ledgm import benches, sim, sizes, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "buf32"
-CELLS = ROOT / "build" / "cells"
 TABLES = ROOT / "build" / "gmid"
 CONFIG = ROOT / "signoff" / "buf32.toml"
 SAMPLES = 20
@@ -43,7 +42,7 @@ def sized_point():
 @pytest.mark.xfail(strict=True, reason="the relation reads 9.60 mV against 6.10 mV from the bench (ratio 1.57): "
                    "A_VT times the table's gm/ID overstates the current mismatch of the mirror in moderate "
                    "inversion (doc/sizing_buf32.md, The offset relation)")
-def test_relation_sigma_against_the_mc_bench(tmp_path):
+def test_relation_sigma_against_the_mc_bench(tmp_path, built_cells):
     point, devices, record = sized_point()
     about = benches.rows()["mc.offset_low_code31_mv"]
     level = float(re.search(r"at Vin ([\d.]+) V", about).group(1))
@@ -55,8 +54,8 @@ def test_relation_sigma_against_the_mc_bench(tmp_path):
     shutil.copy(BUILD / "buf32.spice", build / "buf32.spice")
     deck = (BUILD / "mc.sp").read_text().split(".control")[0]
     (build / "mc.sp").write_text(deck + CONTROL.format(level=level))
-    spec = sim.run(CONFIG, ["mc"], tmp_path / "out", build=build, cells=CELLS, corner_names=["tt"], vdd=[4.75],
-                   samples=SAMPLES)
+    spec = sim.run(CONFIG, ["mc"], tmp_path / "out", build=build, cells=built_cells, corner_names=["tt"], vdd=[4.75],
+                   samples=SAMPLES, schematic=True)
     found = sim.runs(spec, "mc", ["tt"])
     offsets = []
     for key, folder in sorted(found.items(), key=lambda item: item[0][2]):

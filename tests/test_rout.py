@@ -21,9 +21,10 @@ HAND_TOLERANCE = 0.15
 
 
 @pytest.fixture(scope="module")
-def measured():
-    """ledgm bench of the rout bench at tt and 4.75 V: {level: [row of each code]}."""
-    record, _ = characterise.characterise(BUILD, ["rout"], corner_names=["tt"], vdd=[VDD])
+def measured(built_cells, tmp_path_factory):
+    """ledgm bench of the rout bench on the schematic at tt and 4.75 V: {level: [row of each code]}."""
+    record, _ = characterise.characterise(BUILD, ["rout"], corner_names=["tt"], vdd=[VDD], schematic=True,
+                                          out=tmp_path_factory.mktemp("rout"))
     entry = record["benches"]["rout"][f"tt, {VDD:g} V"]
     return entry["rout"]
 

@@ -1,6 +1,8 @@
 import re
 
-from ledgm import circuits, schematic
+from ledgm import circuits, cli, schematic
+
+from conftest import whole, write_build
 
 
 def subckt(text, name):
@@ -47,3 +49,15 @@ def test_pairs_and_crossed_banks(built_cells, built):
 def test_symbol_pins(sky130):
     pins = schematic.symbol_pins(sky130.xschem_symbols / "sky130_fd_pr" / "nfet_g5v0d10v5.sym")
     assert pins == {"D": (20.0, -30.0), "G": (-20.0, 0.0), "S": (20.0, 30.0), "B": (20.0, 0.0)}
+
+
+def test_command_writes_the_cells_into_the_build_folder(tmp_path, capsys):
+    folder = write_build(tmp_path / "buf32", whole())
+    text = (folder / "sizes.json").read_text()
+    assert cli.main(["schematic", str(folder)]) == 0
+    printed = capsys.readouterr().out
+    for name in ("rgd_bank", "inpair_n", "inpair_p"):
+        assert f"{name}: {folder / name}.spice" in printed
+        assert subckt((folder / f"{name}.spice").read_text(), name)
+    assert (folder / "sizes.json").read_text() == text
+    assert [path.name for path in tmp_path.iterdir()] == ["buf32"]

@@ -1,10 +1,12 @@
 import json
+import re
+from dataclasses import replace
 
 import pytest
 
-from ledgm import cli, sizes
+from ledgm import buffer, cli, sizes
 
-from conftest import START
+from conftest import START, listing, whole, write_build
 
 
 def tree():
@@ -81,13 +83,88 @@ def test_garbled_and_missing_files(tmp_path):
         sizes.load(text)
 
 
+# build folders, which ledgm schematic and ledgm layout take
+
+def without(group, name):
+    data = whole()
+    del data["buffer"][group][name]
+    return data
+
+
+def test_whole_buffer_is_a_build(tmp_path):
+    design = sizes.load_build(write_build(tmp_path / "buf32", whole()))
+    assert sizes.require_buffer(design) is design
+    assert set(design.devices) == set(buffer.TOPOLOGY)
+    assert set(design.capacitors) == set(buffer.CAPACITORS)
+
+
+def test_cells_alone_are_no_build(start, tmp_path):
+    with pytest.raises(sizes.SizesError, match="buffer is missing"):
+        sizes.require_buffer(start)
+    with pytest.raises(sizes.SizesError, match="buffer is missing"):
+        sizes.load_build(write_build(tmp_path / "buf32", tree()))
+
+
+@pytest.mark.parametrize("group, name", [("devices", "M9"), ("devices", "MPTD"), ("capacitors", "CC2")])
+def test_build_without_one_device_names_it(tmp_path, group, name):
+    with pytest.raises(sizes.SizesError, match=rf"\b{name}\b"):
+        sizes.load_build(write_build(tmp_path / "buf32", without(group, name)))
+
+
+def test_sizes_without_one_device_names_it():
+    # sizes edited in Python, past the file's own checks
+    design = sizes.parse(whole())
+    devices = {name: device for name, device in design.devices.items() if name != "M9"}
+    with pytest.raises(sizes.SizesError, match="lacks M9$"):
+        sizes.require_buffer(replace(design, devices=devices))
+    capacitors = {"CC1": design.capacitors["CC1"]}
+    with pytest.raises(sizes.SizesError, match="lacks CC2$"):
+        sizes.require_buffer(replace(design, capacitors=capacitors))
+
+
+def test_missing_folder_and_files(tmp_path):
+    with pytest.raises(sizes.SizesError, match="no such build folder"):
+        sizes.load_build(tmp_path / "absent")
+    assert not (tmp_path / "absent").exists()
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(sizes.SizesError, match="no sizes.json"):
+        sizes.load_build(tmp_path / "empty")
+    path = write_build(tmp_path / "buf32", whole()) / "sizes.json"
+    with pytest.raises(sizes.SizesError, match="not a build folder"):
+        sizes.load_build(path)
+    garbled = write_build(tmp_path / "garbled", json.dumps(whole())[:-40])
+    with pytest.raises(sizes.SizesError, match="not JSON"):
+        sizes.load_build(garbled)
+
+
+FOLDERS = {
+    "no sizes.json": (None, "no sizes.json"),
+    "garbled": (json.dumps(whole())[:-40], "not JSON"),
+    "cells alone": (tree(), "buffer is missing"),
+    "without M9": (without("devices", "M9"), "missing M9"),
+    "without CC1": (without("capacitors", "CC1"), r"buffer\.capacitors\.CC1\.w_um is missing"),
+    "negative size": ({**whole(), "inpair_n": {**tree()["inpair_n"], "l_um": -2.0}}, "inpair_n.l_um must be positive"),
+}
+
+
 @pytest.mark.parametrize("command", ["layout", "schematic"])
-def test_bad_sizes_write_nothing(tmp_path, capsys, command):
-    data = tree()
-    data["inpair_n"]["l_um"] = -2.0
-    bad = tmp_path / "bad.json"
-    bad.write_text(json.dumps(data))
-    out = tmp_path / "build" / "cells"
-    assert cli.main([command, str(bad), "--out", str(out)]) == 2
-    assert "inpair_n.l_um must be positive" in capsys.readouterr().err
+@pytest.mark.parametrize("case", FOLDERS)
+def test_bad_build_folders_write_nothing(tmp_path, capsys, command, case):
+    data, message = FOLDERS[case]
+    folder = tmp_path / "buf32"
+    if data is None:
+        folder.mkdir()
+        (folder / "buf32.spice").write_text("* netlist\n")
+    else:
+        write_build(folder, data)
+    before = listing(folder)
+    assert cli.main([command, str(folder)]) == 2
+    assert re.search(message, capsys.readouterr().err)
+    assert listing(folder) == before
+
+
+@pytest.mark.parametrize("command", ["layout", "schematic"])
+def test_a_missing_build_folder_is_not_made(tmp_path, capsys, command):
+    assert cli.main([command, str(tmp_path / "build" / "buf32")]) == 2
+    assert "no such build folder" in capsys.readouterr().err
     assert not (tmp_path / "build").exists()

@@ -1,6 +1,7 @@
 import json
 import math
 import re
+import shutil
 import subprocess
 import sys
 
@@ -203,7 +204,7 @@ def test_routing_list_in_both_units():
     assert trim.routing("0.3k, 1050,1.8K") == [1800.0, 1050.0, 300.0]
 
 
-def test_a_made_up_corner_fails(capsys):
+def test_a_made_up_corner_fails(capsys, built_cells):
     assert cli.main(["trim", "build/buf32", "--corner", "nokit_hot"]) == 2
     assert "no corner 'nokit_hot'" in capsys.readouterr().err
 
@@ -217,17 +218,22 @@ def test_a_build_folder_without_netlist_fails(tmp_path, capsys):
     assert not (build / "trim.json").exists()
 
 
-def test_trim_agrees_with_the_charge_bench(tmp_path):
+def test_trim_agrees_with_the_charge_bench(tmp_path, built_cells):
     """ledgm trim and the charge bench run one search: the same codes and figures for the locked lines."""
-    command = [sys.executable, "-m", "ledgm", "trim", "build/buf32", "--rrouting", "0.3k,1.05k,1.8k", "--corner",
-               "tt", "--vdd", "4.75"]
+    build = tmp_path / "buf32"
+    build.mkdir()
+    for name in ("sizes.json", "buf32.spice"):
+        shutil.copy(built_cells / name, build / name)
+    command = [sys.executable, "-m", "ledgm", "trim", str(build), "--cells", str(built_cells), "--rrouting",
+               "0.3k,1.05k,1.8k", "--corner", "tt", "--vdd", "4.75", "--schematic"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
     assert done.returncode == 0, done.stdout + done.stderr
-    record = json.loads((ROOT / "build" / "buf32" / "trim.json").read_text())
+    record = json.loads((build / "trim.json").read_text())
     assert [run["corner"] for run in record["runs"]] == ["tt"]
     run = record["runs"][0]
     assert run["codes"]["1800"] == 0 and run["rate_monotonic"] == 1
-    bench = sim.run(ROOT / "signoff" / "buf32.toml", ["charge"], tmp_path / "sim", corner_names=["tt"], vdd=[4.75])
+    bench = sim.run(ROOT / "signoff" / "buf32.toml", ["charge"], tmp_path / "sim", corner_names=["tt"], vdd=[4.75],
+                    schematic=True)
     logged = trim.read_run(bench / "charge" / "tt_vdd_4.75" / "run.log", LINES)
     assert logged["codes"] == run["codes"]
     assert logged["spread_ratio"] == run["spread_ratio"]

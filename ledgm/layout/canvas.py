@@ -12,6 +12,13 @@ from .tech import (CONTACT, CONTACT_PITCH, IMPLANT_OVER_TAP, LAYERS, MET2_END, M
 
 # longest vertical from a pin straight onto a rail; farther pins go by a track
 RAIL_REACH = 12.0
+# how far past its tracks a riser between two zones may stand
+RISER_REACH = 40.0
+# A wide net's wires are 1.1 um on met2 and met3 (3.1 and 7.5 mA at the kit's average limits of 2.8 and
+# 6.8 mA/um at 90 C), and it changes layer through three via2 (0.48 mA each) or three via1 (0.29 mA each).
+WIDE = 1.1
+WIDE_END = 0.6
+VIA_STEP = 0.4
 
 
 class RouteError(Exception):
@@ -35,16 +42,20 @@ class Wire:
     at: float
     low: float
     high: float
+    width: float = 0.0    # 0 for the layer's own width
+    end: float = 0.0      # past the last via, 0 for the layer's own
 
 
-def _blocked(wires, net, at, low, high, width, space, end):
+def _blocked(wires, net, at, low, high, width, space, end, default_width, default_end):
     """Whether a wire would come too close to one of another net's, or run beside one of its own
     closer than the spacing; wires of one net on the same line merge."""
     for other in wires:
         if other.net == net and abs(other.at - at) < 1e-6:
             continue
-        if abs(other.at - at) < width + space - 1e-9 and (
-                low - end < other.high + end + space - 1e-9 and other.low - end < high + end + space - 1e-9):
+        other_width = other.width or default_width
+        other_end = other.end or default_end
+        if abs(other.at - at) < (width + other_width) / 2 + space - 1e-9 and (
+                low - end < other.high + other_end + space - 1e-9 and other.low - other_end < high + end + space - 1e-9):
             return True
     return False
 
@@ -58,6 +69,12 @@ class Canvas:
         self.verticals = []
         self.tracks = []
         self.placements = defaultdict(list)  # device cell -> transformations of its instances
+        self.zones = []  # y bands whose pins share a track; a net in several is joined by risers
+        # wiring drawn before routing, which the router keeps clear of
+        self.obstacles = []
+        self.fixed_tracks = []
+        self.wide = set()      # nets whose wires carry the output current
+        self.heavy = set()     # (net, x, y) of pins that take their current straight to a track
 
     # drawing
     def box(self, layer, x1, y1, x2, y2):
@@ -96,24 +113,38 @@ class Canvas:
         self.placements[device.name].append(trans)
         return trans
 
-    def mos(self, device, x, y, source, drain, gate, gate_side="left"):
+    def mos(self, device, x, y, source, drain, gate, gate_side="left", heavy=False, gate_offset=0.6):
         """Place a transistor with its first source strip at x and its diffusion starting at y, and give
-        every source, drain and gate its pin. Returns its drawn box, gate via included."""
+        every source, drain and gate its pin. A heavy device's source and drain strips get a column of
+        via1 under a wide met2 pad, and their pins go straight to their net's track. Returns its drawn
+        box, gate via included."""
         trans = self.instance(device, x, y)
         strips = [trans * box for box in device.strips]
         for index, strip in enumerate(strips):
             net = source if index % 2 == 0 else drain
             centre = strip.center()
-            self.via1(centre.x, centre.y)
-            self.pins[net].append((snap(centre.x), snap(centre.y)))
+            pin = (snap(centre.x), snap(centre.y))
+            self.pins[net].append(pin)
+            if not heavy:
+                self.via1(centre.x, centre.y)
+                continue
+            count = max(1, min(4, int((strip.height() - 0.4) / VIA_STEP) + 1))
+            ys = [pin[1] + (index - (count - 1) / 2) * VIA_STEP for index in range(count)]
+            for at in ys:
+                self.square("via", pin[0], at, VIA)
+            self.box("met1", pin[0] - VIA_PAD_SHORT / 2, ys[0] - VIA_PAD_LONG / 2, pin[0] + VIA_PAD_SHORT / 2,
+                     ys[-1] + VIA_PAD_LONG / 2)
+            self.box("met2", pin[0] - WIDE / 2, ys[0] - WIDE_END, pin[0] + WIDE / 2, ys[-1] + WIDE_END)
+            self.obstacles.append(Wire(net, pin[0], ys[0], ys[-1], WIDE, WIDE_END))
+            self.heavy.add((net, *pin))
         gates = [trans * box for box in device.gates]
         bar = gates[0]
         for box in gates[1:]:
             bar += box
         if gate_side == "left":
-            pad = snap(strips[0].center().x - 0.6)
+            pad = snap(strips[0].center().x - gate_offset)
         else:
-            pad = snap(strips[-1].center().x + 0.6)
+            pad = snap(strips[-1].center().x + gate_offset)
         # one bar over every finger's gate contact, run out to a via beside the device
         self.box("met1", min(bar.left, pad), bar.bottom, max(bar.right, pad), bar.top)
         gate_y = snap(bar.center().y)
@@ -174,28 +205,51 @@ class Canvas:
         return db.DBox(x1 - width, y1 - width, x2 + width, y2 + width)
 
     # routing
-    def _vertical_free(self, net, x, y1, y2):
+    def _size(self, net, layer, wide=True):
+        """Width and end of a wire: a wide net's tracks and risers are wide, and of its verticals those
+        from heavy pins."""
+        if wide and net in self.wide:
+            return WIDE, WIDE_END
+        return (MET2_WIDTH, MET2_END) if layer == "met2" else (MET3_WIDTH, MET3_END)
+
+    def _vertical_free(self, net, x, y1, y2, planned=(), wide=False):
         y1, y2 = sorted((y1, y2))
-        return not _blocked(self.verticals, net, x, y1, y2, MET2_WIDTH, MET2_SPACE, MET2_END)
+        width, end = self._size(net, "met2", wide)
+        return not _blocked(list(self.verticals) + list(planned), net, x, y1, y2, width, MET2_SPACE, end,
+                            MET2_WIDTH, MET2_END)
 
     def _track_free(self, net, y, x1, x2):
-        return not _blocked(self.tracks, net, y, x1, x2, MET3_WIDTH, MET3_SPACE, MET3_END)
+        # judged as drawn, a short track at its least length
+        x1, x2 = sorted((x1, x2))
+        if x2 - x1 < MET3_MIN_LENGTH:
+            middle = (x1 + x2) / 2
+            x1, x2 = middle - MET3_MIN_LENGTH / 2, middle + MET3_MIN_LENGTH / 2
+        width, end = self._size(net, "met3")
+        return not _blocked(self.tracks, net, y, x1, x2, width, MET3_SPACE, end, MET3_WIDTH, MET3_END)
 
-    def _add_vertical(self, net, x, y1, y2):
+    def _add_vertical(self, net, x, y1, y2, wide=False):
         y1, y2 = sorted((y1, y2))
-        self.verticals.append(Wire(net, x, y1, y2))
-        self._drawing.append(("met2", x - MET2_WIDTH / 2, y1 - MET2_END, x + MET2_WIDTH / 2, y2 + MET2_END))
+        width, end = self._size(net, "met2", wide)
+        self.verticals.append(Wire(net, x, y1, y2, width, end))
+        self._drawing.append(("met2", x - width / 2, y1 - end, x + width / 2, y2 + end))
 
     def _add_track(self, net, y, x1, x2):
         x1, x2 = sorted((x1, x2))
         if x2 - x1 < MET3_MIN_LENGTH:
             middle = (x1 + x2) / 2
             x1, x2 = middle - MET3_MIN_LENGTH / 2, middle + MET3_MIN_LENGTH / 2
-        self.tracks.append(Wire(net, y, x1, x2))
-        self._drawing.append(("met3", x1 - MET3_END, y - MET3_WIDTH / 2, x2 + MET3_END, y + MET3_WIDTH / 2))
+        width, end = self._size(net, "met3")
+        self.tracks.append(Wire(net, y, x1, x2, width, end))
+        self._drawing.append(("met3", x1 - end, y - width / 2, x2 + end, y + width / 2))
 
-    def _add_via(self, layer, x, y):
-        self._drawing.append((layer, x, y))
+    def _add_via(self, layer, x, y, wide=False):
+        # a wide wire changes layer through three vias side by side, on one met1 bar where that is via1
+        offsets = (-VIA_STEP, 0.0, VIA_STEP) if wide else (0.0,)
+        for offset in offsets:
+            self._drawing.append((layer, x + offset, y))
+        if layer == "via1" and len(offsets) > 1:
+            self._drawing.append(("met1", x - VIA_STEP - VIA_PAD_LONG / 2, y - VIA_PAD_SHORT / 2,
+                                  x + VIA_STEP + VIA_PAD_LONG / 2, y + VIA_PAD_SHORT / 2))
 
     def _rail_drop(self, net, x, y):
         """Join a pin straight up or down to a nearby rail of its net, the nearest first."""
@@ -218,14 +272,19 @@ class Canvas:
     def _plan(self, net, y, pins, rails):
         """Verticals and the track span for a net on a track at y, or None where something is in the way."""
         verticals = []
+        # a net's own verticals of this plan keep their spacing from each other too
+        planned = []
         for x, pin_y in pins:
-            if not self._vertical_free(net, x, pin_y, y):
+            wide = (net, x, pin_y) in self.heavy
+            if not self._vertical_free(net, x, pin_y, y, planned, wide):
                 return None
             verticals.append((x, pin_y))
+            planned.append(Wire(net, x, min(pin_y, y), max(pin_y, y), *self._size(net, "met2", wide)))
         for rail, xs in rails:
             for x in xs:
-                if self._vertical_free(net, x, rail.y, y):
+                if self._vertical_free(net, x, rail.y, y, planned):
                     verticals.append((x, rail.y))
+                    planned.append(Wire(net, x, min(rail.y, y), max(rail.y, y), *self._size(net, "met2", False)))
                     break
             else:
                 return None
@@ -240,31 +299,111 @@ class Canvas:
         rails = list(self._rail_points(net)) if len(rails) > 1 or (pins and rails) else []
         if len(pins) + len(rails) < 2:
             for x, y in pins:
-                self._add_vertical(net, x, y, y)
+                self._add_vertical(net, x, y, y, (net, x, y) in self.heavy)
             return
         if not rails and len({x for x, _ in pins}) == 1:
             x = pins[0][0]
             ys = [y for _, y in pins]
-            if not self._vertical_free(net, x, min(ys), max(ys)):
+            wide = any((net, x, y) in self.heavy for y in ys)
+            if not self._vertical_free(net, x, min(ys), max(ys), wide=wide):
                 raise RouteError(f"net {net}: its one vertical is blocked at x = {x}", net)
-            self._add_vertical(net, x, min(ys), max(ys))
+            self._add_vertical(net, x, min(ys), max(ys), wide)
             return
-        centre = sum(y for _, y in pins) / len(pins) if pins else sum(r.y for r, _ in rails) / len(rails)
+        groups = self._zoned(pins, rails)
+        spans = [self._connect(net, group_pins, group_rails, levels) for group_pins, group_rails in groups]
+        for lower, upper in zip(spans, spans[1:]):
+            self._riser(net, lower, upper)
+
+    def _zoned(self, pins, rails):
+        """Pins and rail points grouped by the zone they sit in, bottom zone first; one group without zones."""
+        if not self.zones:
+            return [(pins, rails)]
+
+        def zone(y):
+            for index, (low, high) in enumerate(self.zones):
+                if low <= y <= high:
+                    return index
+            return min(range(len(self.zones)), key=lambda index: min(abs(y - self.zones[index][0]),
+                                                                     abs(y - self.zones[index][1])))
+
+        groups = {}
+        for pin in pins:
+            groups.setdefault(zone(pin[1]), ([], []))[0].append(pin)
+        for rail in rails:
+            groups.setdefault(zone(rail[0].y), ([], []))[1].append(rail)
+        return [groups[index] for index in sorted(groups)]
+
+    def _connect(self, net, pins, rails, levels):
+        """One track for the pins and rails given, or else each half of them by x on its own track with a
+        riser between; returns the span of a track that holds them all."""
+        span = self._track_for(net, pins, rails, levels)
+        if span is not None:
+            return span
+        ends = sorted([(pin[0], "pin", pin) for pin in pins] + [(rail.x1, "rail", (rail, xs)) for rail, xs in rails],
+                      key=lambda item: item[0])
+        if len(ends) < 2:
+            raise RouteError(f"net {net}: no free track for {len(pins)} pins and {len(rails)} rails", net)
+        middle = len(ends) // 2
+        halves = []
+        for part in (ends[:middle], ends[middle:]):
+            halves.append(self._connect(net, [item for _, kind, item in part if kind == "pin"],
+                                        [item for _, kind, item in part if kind == "rail"], levels))
+        self._riser(net, halves[0], halves[1])
+        return halves[0]
+
+    def _track_for(self, net, pins, rails, levels):
+        """Commit one track of a net with the verticals of the pins and rails given; returns (y, x1, x2),
+        or None where no level is free."""
+        ys = [y for _, y in pins] + [rail.y for rail, _ in rails]
+        centre = sum(ys) / len(ys)
         for y in sorted(levels, key=lambda level: abs(level - centre)):
             plan = self._plan(net, y, pins, rails)
             if plan is not None:
                 break
         else:
-            raise RouteError(f"net {net}: no free track for {len(pins)} pins and {len(rails)} rails", net)
-        for x, pin_y in plan:
-            self._add_vertical(net, x, pin_y, y)
-            self._add_via("via2", x, y)
+            return None
+        for index, (x, pin_y) in enumerate(plan):
+            wide = index < len(pins) and (net, x, pin_y) in self.heavy
+            self._add_vertical(net, x, pin_y, y, wide)
+            self._add_via("via2", x, y, wide)
         for x, pin_y in plan[len(pins):]:
             self._add_via("via1", x, pin_y)
         xs = [x for x, _ in plan]
         self._add_track(net, y, min(xs), max(xs))
+        return y, min(xs), max(xs)
 
-    def route(self, levels, attempts=30):
+    def _riser(self, net, lower, upper):
+        """A vertical between two tracks of one net, each track run out to it where needed."""
+        (y1, a1, a2), (y2, b1, b2) = lower, upper
+        if abs(y1 - y2) < 1e-6 and not (a2 < b1 or b2 < a1):
+            return
+        low, high = min(a1, b1), max(a2, b2)
+        candidates = []
+        x = snap(low - RISER_REACH)
+        while x <= high + RISER_REACH:
+            cost = max(0.0, a1 - x, x - a2) + max(0.0, b1 - x, x - b2)
+            candidates.append((cost, x))
+            x = snap(x + 0.21)
+        for _, x in sorted(candidates):
+            wide = net in self.wide
+            if not self._vertical_free(net, x, y1, y2, wide=wide):
+                continue
+            if not (self._track_free(net, y1, min(a1, x), max(a2, x))
+                    and self._track_free(net, y2, min(b1, x), max(b2, x))):
+                continue
+            # tracks on neighbouring levels overlap once both reach x, which joins them without vias
+            if abs(y1 - y2) >= VIA2 + 0.2:
+                self._add_vertical(net, x, y1, y2, wide)
+                self._add_via("via2", x, y1, wide)
+                self._add_via("via2", x, y2, wide)
+            if x < a1 or x > a2:
+                self._add_track(net, y1, min(a1, x), max(a2, x))
+            if x < b1 or x > b2:
+                self._add_track(net, y2, min(b1, x), max(b2, x))
+            return
+        raise RouteError(f"net {net}: no riser between its tracks at {y1:g} and {y2:g}", net)
+
+    def route(self, levels, attempts=60):
         """Route every net; levels are the heights a track may take.
 
         Each terminal gets a met2 vertical (via1 onto its met1) up or down to a met3 track of its net
@@ -289,12 +428,19 @@ class Canvas:
                     self.box(*item)
                 elif item[0] == "via1":
                     self.via1(item[1], item[2], horizontal=True)
+                elif item[0] == "met1":
+                    self.box(*item)
                 else:
                     self.square("via2", item[1], item[2], VIA2)
             return
         raise RouteError(f"{failure} (after {attempts} attempts)", failure.net)
 
     def _route_all(self, levels, first):
+        # every pin keeps its spot, so no other net's vertical runs over it before its own net is routed
+        self.verticals = list(self.obstacles)
+        self.verticals += [Wire(net, x, y, y, *self._size(net, "met2", (net, x, y) in self.heavy))
+                           for net, pins in self.pins.items() for x, y in set(pins)]
+        self.tracks = list(self.fixed_tracks)
         leftover = {}
         for net in first:
             leftover[net] = self._drop(net)
@@ -310,7 +456,7 @@ class Canvas:
     def _drop(self, net):
         pins = sorted(set(self.pins[net]))
         if self.rails.get(net):
-            pins = [pin for pin in pins if not self._rail_drop(net, *pin)]
+            pins = [pin for pin in pins if (net, *pin) in self.heavy or not self._rail_drop(net, *pin)]
         return pins
 
     def label(self, net):

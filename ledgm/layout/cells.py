@@ -1,5 +1,6 @@
 """Floorplans of rgd_bank, inpair_n and inpair_p."""
 
+import json
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -7,8 +8,8 @@ import klayout.db as db
 
 from .. import circuits
 from . import devices
-from .canvas import Canvas
-from .tech import LAYERS, NWELL_OVER_TAP, TAP_WIDTH, snap
+from .canvas import Canvas, Wire
+from .tech import LAYERS, MET3_END, MET3_WIDTH, NWELL_OVER_TAP, TAP_WIDTH, VIA2, snap
 
 ROW_GAP = 1.6         # last strip of one device to the first of the next
 TAP_CLEARANCE = 0.8   # diffusion edge to a tap strip
@@ -74,6 +75,16 @@ class Floorplan:
         self.placed = self.canvas.placements
         self.no_tracks = []  # bands where no track may run
 
+    def _counts(self):
+        return {name: len(placements) for name, placements in self.placed.items()}
+
+    def _new_boxes(self, before, names, layer):
+        """Boxes of one layer of the given device cells placed since the counts in before."""
+        found = []
+        for name in names:
+            found += _layer_boxes(self.canvas, name, layer, self.placed[name][before.get(name, 0):])
+        return found
+
     def _mos(self, name, x, y, source, drain, gate, gate_side="left"):
         return self.canvas.mos(self.parts[name], x, y, source, drain, gate, gate_side)
 
@@ -83,6 +94,7 @@ class Floorplan:
         No pin of a row lands within a wire's pitch of an x in keep_clear, where the array's verticals come down."""
         bank = self.sizes.bank
         inv_p, sw_p = self.parts["rgd_inv_p"], self.parts["rgd_sw_p"]
+        before = self._counts()
         columns = []
         for k in range(bank.bits):
             for nets in banks:
@@ -123,13 +135,10 @@ class Floorplan:
         self.canvas.box("nwell", x0 - NWELL_OVER_TAP, y0 - NWELL_OVER_TAP, right + NWELL_OVER_TAP, well_top)
         # implants over each row as one piece, so no two devices' implants sit closer than their spacing
         for layer in ("nsdm", "hvntm"):
-            found = _layer_boxes(self.canvas, "rgd_inv_n", layer, self.placed["rgd_inv_n"])
-            found += _layer_boxes(self.canvas, "rgd_sw_n", layer, self.placed["rgd_sw_n"])
+            found = self._new_boxes(before, ("rgd_inv_n", "rgd_sw_n"), layer)
             if found:
                 _fill(self.canvas, layer, found)
-        found = _layer_boxes(self.canvas, "rgd_inv_p", "psdm", self.placed["rgd_inv_p"])
-        found += _layer_boxes(self.canvas, "rgd_sw_p", "psdm", self.placed["rgd_sw_p"])
-        _fill(self.canvas, "psdm", found)
+        _fill(self.canvas, "psdm", self._new_boxes(before, ("rgd_inv_p", "rgd_sw_p"), "psdm"))
         top = max(box.top for box in boxes)
         return db.DBox(x0 - NWELL_OVER_TAP, y0 - NWELL_OVER_TAP, right + NWELL_OVER_TAP, top)
 
@@ -138,59 +147,107 @@ class Floorplan:
         unit = self.parts["rgd_unit"]
         return snap(max(self.sizes.bank.width + 0.48, unit.heads[0].width() + 0.58))
 
-    def exits(self, blocks):
-        """Where wires leave the array, as (slot, at_top, side, bank, link): slot 0 and the last are
-        the dummies, a block starts at the bottom head of its first strip, and it ends at the top or
-        the bottom head of its last. A top head drops through the gap on the given side of its strip,
-        clear of the bottom heads' verticals; link indexes the bank's chain of nets."""
-        strips = sum(count for _, _, count in blocks)
+    def arrangement(self, count):
+        """The strips left to right between the dummies, as (bank, unit, segment), unit counting along
+        the bank's chain from BOT. Within each segment the units of the banks alternate ABBA, so that the
+        two banks' parts of every segment share a centroid; which bank leads alternates by segment."""
+        bank = self.sizes.bank
+        sizes = [bank.r0_units] + [2 ** k for k in range(bank.bits)]
+        slots, first = [], 0
+        for segment, size in enumerate(sizes):
+            order = list(range(count)) if segment % 2 == 0 else list(reversed(range(count)))
+            seen = [0] * count
+            for index in range(size):
+                for bank_index in (order if index % 2 == 0 else list(reversed(order))):
+                    slots.append((bank_index, first + seen[bank_index], segment))
+                    seen[bank_index] += 1
+            first += size
+        return slots
+
+    def _runs(self, count):
+        """Per bank and segment, the slots of its units in chain order (slot 0 is the left dummy)."""
+        runs = {}
+        for slot, (bank_index, unit, segment) in enumerate(self.arrangement(count), start=1):
+            runs.setdefault((bank_index, segment), []).append((unit, slot))
+        return runs
+
+    def exits(self, count):
+        """Where wires leave the array, as (slot, at_top, side, bank, link): the dummies at both ends, and
+        each segment of each bank at the bottom head of its first strip and at the top or bottom head of
+        its last. A unit enters at the bottom when it is an even one of its segment, so the last unit of a
+        segment of odd size leaves by its top head, which drops through the gap on the given side of its
+        strip, clear of the bottom heads' verticals; link indexes the bank's chain of nets."""
+        strips = len(self.arrangement(count))
         exits = [(0, False, 0, None, None), (strips + 1, False, 0, None, None)]
-        used_gaps, slot = set(), 1
-        for bank_index, start, count in blocks:
-            exits.append((slot, False, 0, bank_index, start))
-            last = slot + count - 1
-            if count % 2 == 0:
-                exits.append((last, False, 0, bank_index, start + count))
+        used_gaps = set()
+        for (bank_index, _), units in sorted(self._runs(count).items(), key=lambda item: item[1][0][1]):
+            first_unit, first_slot = units[0]
+            last_unit, last_slot = units[-1]
+            exits.append((first_slot, False, 0, bank_index, first_unit))
+            if len(units) % 2 == 0:
+                exits.append((last_slot, False, 0, bank_index, last_unit + 1))
             else:
-                side = -1 if (last - 1, last) not in used_gaps else 1
-                used_gaps.add((last - 1, last) if side < 0 else (last, last + 1))
-                exits.append((last, True, side, bank_index, start + count))
-            slot += count
+                side = -1 if (last_slot - 1, last_slot) not in used_gaps else 1
+                used_gaps.add((last_slot - 1, last_slot) if side < 0 else (last_slot, last_slot + 1))
+                exits.append((last_slot, True, side, bank_index, last_unit + 1))
         return exits
 
-    def array_pins(self, blocks, x0):
+    def jumpers(self, count):
+        """(net link, bank, first slot, second slot, at_top) of every link inside a segment."""
+        found = []
+        for (bank_index, _), units in self._runs(count).items():
+            for index, ((unit, slot), (_, following)) in enumerate(zip(units, units[1:])):
+                found.append((unit + 1, bank_index, slot, following, index % 2 == 0))
+        return found
+
+    def array_pins(self, count, x0):
         """x of every vertical that leaves the array."""
         pitch = self.pitch()
         centre = x0 - self.parts["rgd_unit"].bbox.left
-        return [centre + slot * pitch + side * pitch / 2 for slot, _, side, _, _ in self.exits(blocks)]
+        return [centre + slot * pitch + side * pitch / 2 for slot, _, side, _, _ in self.exits(count)]
 
-    def array(self, banks, blocks, x0, y0):
-        """Unit strips in the order of blocks, each block a serpentine from its bottom head, with a
-        dummy strip at each end, shorted along its length and tied to VSS."""
+    def array(self, banks, x0, y0):
+        """Unit strips in the interleaved order, each bank's segment a serpentine from its bottom head,
+        with a dummy strip at each end, shorted along its length and tied to VSS. Neighbouring strips of
+        one chain are joined on met1; a chain that steps over the other bank's strips crosses them on met3."""
         unit = self.parts["rgd_unit"]
         pitch = self.pitch()
+        before = self._counts()
         chains = [self._chain(nets) for nets in banks]
-        count = sum(size for _, _, size in blocks)
+        count = len(self.arrangement(len(banks)))
         heads = [self.canvas.resistor(unit, x0 + slot * pitch, y0) for slot in range(count + 2)]
         for bottom, top in (heads[0], heads[-1]):
             self.canvas.box("met1", bottom.left, bottom.bottom, top.right, top.top)
-        # jumpers within each block, on the side each strip leaves by
-        slot = 1
-        for _, _, size in blocks:
-            for j in range(size - 1):
-                side = 1 if j % 2 == 0 else 0
-                this, other = heads[slot + j][side], heads[slot + j + 1][side]
+        for link, bank_index, slot, following, at_top in self.jumpers(len(banks)):
+            this, other = heads[slot][1 if at_top else 0], heads[following][1 if at_top else 0]
+            if following == slot + 1:
                 self.canvas.box("met1", this.left, this.bottom, other.right, other.top)
-            slot += size
-        for slot, at_top, side, bank_index, link in self.exits(blocks):
+            else:
+                self._bridge(chains[bank_index][link], this.center(), other.center())
+        for slot, at_top, side, bank_index, link in self.exits(len(banks)):
             net = "VSS" if bank_index is None else chains[bank_index][link]
             self._head_pin(net, heads[slot][1 if at_top else 0], side * pitch / 2)
         # one implant and one rpm over the whole array
         for layer in ("psdm", "rpm"):
-            found = _layer_boxes(self.canvas, "rgd_unit", layer, self.placed["rgd_unit"])
+            found = self._new_boxes(before, ("rgd_unit",), layer)
             if found:
                 _fill(self.canvas, layer, found)
         return db.DBox(x0, y0, x0 + (count + 1) * pitch + unit.bbox.width(), y0 + unit.bbox.height())
+
+    def _bridge(self, net, start, end):
+        """A met3 link between two heads at the same height, on via1 and via2 stacks; the router keeps
+        its verticals off the stacks' met2 and its tracks off the link."""
+        y = snap(start.y)
+        for point in (start, end):
+            x = snap(point.x)
+            self.canvas.via1(x, y, horizontal=True)
+            # the size of a router vertical's end, which is how the router sees it
+            self.canvas.box("met2", x - 0.15, y - 0.185, x + 0.15, y + 0.185)
+            self.canvas.square("via2", x, y, VIA2)
+            self.canvas.obstacles.append(Wire(net, x, y, y))
+        x1, x2 = sorted((snap(start.x), snap(end.x)))
+        self.canvas.box("met3", x1 - MET3_END, y - MET3_WIDTH / 2, x2 + MET3_END, y + MET3_WIDTH / 2)
+        self.canvas.fixed_tracks.append(Wire(net, y, x1, x2))
 
     def _chain(self, nets):
         chain = circuits.bank_nodes(self.sizes.bank)
@@ -212,24 +269,12 @@ class Floorplan:
         self.canvas.square("via", x, y, 0.15)
         self.canvas.pins[net].append((x, y))
 
-    def blocks(self, count):
-        """Block order: R0 then segment k of each bank in turn, alternating which bank leads."""
-        bank = self.sizes.bank
-        starts = [0, bank.r0_units]
-        sizes = [bank.r0_units]
-        for k in range(bank.bits):
-            sizes.append(2 ** k)
-            starts.append(starts[-1] + 2 ** k)
-        order = []
-        for block in range(bank.bits + 1):
-            banks = list(range(count)) if block % 2 == 0 else list(reversed(range(count)))
-            order += [(b, starts[block], sizes[block]) for b in banks]
-        return order
-
-    def pair(self, kind, centre, y0, nets):
+    def pair(self, kind, centre, y0, nets, cells=None):
         """Dummy, A, B, B, A, dummy inside a guard ring centred on x = centre; nets maps A and B to
-        (source, drain, gate)."""
-        device = self.parts[f"pair_{kind}_unit"]
+        (source, drain, gate), and cells maps A, B and dummy to device cells of one geometry."""
+        cells = cells or {role: f"pair_{kind}_unit" for role in ("A", "B", "dummy")}
+        device = self.parts[cells["A"]]
+        before = self._counts()
         pairs = self.sizes.inpair_n if kind == "n" else self.sizes.inpair_p
         left, right, top = _span(device)
         supply = "VSS" if kind == "n" else "VDD"
@@ -244,13 +289,13 @@ class Floorplan:
         boxes = []
         for role in pattern:
             source, drain, gate = (supply, supply, supply) if role == "dummy" else nets[role]
-            boxes.append(self._mos(f"pair_{kind}_unit", x, y, source, drain, gate))
+            boxes.append(self._mos(cells[role], x, y, source, drain, gate))
             x += right + ROW_GAP
         inner_right = max(box.right for box in boxes) + margin
         inner_top = max(box.top for box in boxes) + margin
         ring = self.canvas.ring(supply, "p" if kind == "n" else "n", inner_x, inner_y, inner_right, inner_top)
         for layer in (("nsdm", "hvntm") if kind == "n" else ("psdm",)):
-            found = _layer_boxes(self.canvas, f"pair_{kind}_unit", layer, self.placed[f"pair_{kind}_unit"])
+            found = self._new_boxes(before, set(cells.values()), layer)
             if found:
                 _fill(self.canvas, layer, found)
         if kind == "p":
@@ -275,10 +320,9 @@ class Floorplan:
 
 
 def draw_bank_region(plan, banks, x0, y0):
-    blocks = plan.blocks(len(banks))
     array_x = x0 + 0.5
-    rows = plan.switch_rows(banks, x0, y0, plan.array_pins(blocks, array_x))
-    array = plan.array(banks, blocks, array_x, rows.top + ARRAY_CLEARANCE)
+    rows = plan.switch_rows(banks, x0, y0, plan.array_pins(len(banks), array_x))
+    array = plan.array(banks, array_x, rows.top + ARRAY_CLEARANCE)
     plan.no_tracks.append((array.bottom + 0.2, array.top - 0.2))
     return rows, array
 
@@ -308,15 +352,26 @@ def inpair(layout, sizes, parts, kind):
 def build(sizes, kit, out_dir):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    library = devices.generate(kit, device_specs(sizes), out_dir / "devices.gds")
+    from . import buf32
+    names = ["rgd_bank", "inpair_n", "inpair_p"]
+    specs = device_specs(sizes)
+    # the whole buffer only from a file that sizes it
+    if sizes.devices:
+        specs += buf32.device_specs(sizes)
+        names.append("buf32")
+    library = devices.generate(kit, specs, out_dir / "devices.gds")
     written = {}
-    for name in ("rgd_bank", "inpair_n", "inpair_p"):
+    for name in names:
         layout = db.Layout()
         layout.read(str(library))
         parts = {cell.name: devices.terminals(layout, cell.name) for cell in layout.each_cell()
                  if cell.name != "devices"}
         layout.delete_cell(layout.cell("devices").cell_index())
-        if name == "rgd_bank":
+        if name == "buf32":
+            plan = buf32.draw(layout, sizes, parts)
+            canvas = plan.canvas
+            (out_dir / "buf32.area.json").write_text(json.dumps(buf32.areas(plan), indent=1) + "\n")
+        elif name == "rgd_bank":
             canvas = rgd_bank(layout, sizes, parts)
         else:
             canvas = inpair(layout, sizes, parts, name[-1])

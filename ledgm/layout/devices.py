@@ -90,6 +90,9 @@ def terminals(layout, name):
     device = Device(name, cell.dbbox())
     met1 = sorted(_boxes(layout, cell, "met1"), key=lambda box: (box.center().x, box.center().y))
     diffs = _boxes(layout, cell, "diff")
+    if _boxes(layout, cell, "capm"):
+        # a MIM capacitor: its plates are found by the floorplan that places it
+        return device
     if diffs:
         device.diff = diffs[0]
         for box in diffs[1:]:

@@ -13,6 +13,9 @@ LAYERS = {
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "hvi": (75, 20),
@@ -23,6 +26,7 @@ LAYERS = {
     "met1.label": (68, 5),
     "met2.label": (69, 5),
     "met3.label": (70, 5),
+    "met4.label": (71, 5),
 }
 
 # contacts

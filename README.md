@@ -10,14 +10,15 @@ charges at the rate of the channel with the longest line.
 Today the repository sizes the whole buffer for the 32-inch panel from its gm/ID tables and
 Pelgrom coefficients (`ledgm size`, doc/sizing_buf32.md), writes its transistor-level schematic and
 its benches (dc, loop, charge with the trim search, mc with the offset trim and the latch step at
-code 31, and the output impedance), and signs off those benches on the schematic. `ledgm trim` gives the trim code of each
-routing line, and `ledgm bench` characterises the buffer over corners and mismatch. The cells
-that make the buffer what it is are drawn: the degeneration bank `rgd_bank` and the two
-common-centroid input pairs `inpair_n` and `inpair_p`, each pair with its two banks. It also reads
-panel files into the charging rate of each channel. The sized point misses the offset and latch
-relations of `ledgm size`, which refuses it; `make` writes it with `--study` so that the benches
-measure it. The buffer's layout, the offset rows at code 31, the latch and the spread at ff_cold and
-fs_cold are open items in [signoff/pending](signoff/pending).
+code 31, and the output impedance), and draws its layout (`ledgm layout`, doc/layout_buf32.md): the
+degeneration bank `rgd_bank`, the two common-centroid input pairs `inpair_n` and `inpair_p` with
+their banks, and the whole buffer `buf32`, all clean in DRC and LVS. `signoff run` judges the benches
+on buf32's extracted netlist. `ledgm trim` gives the trim code of each routing line, and
+`ledgm bench` characterises the buffer over corners and mismatch. It also reads panel files into the
+charging rate of each channel. The sized point misses the offset and latch relations of
+`ledgm size`, which refuses it; `make` writes it with `--study` so that the benches measure it. The
+rows that miss on the extracted netlist, the extraction with wire resistance and the views are open
+items in [signoff/pending](signoff/pending).
 
 ## Two commands
 
@@ -27,7 +28,8 @@ On a fresh clone, on a machine with the SKY130 kit under `$PDK_ROOT`:
     make test     # set up and run the tests
 
 `make` creates `.venv`, sweeps the gm/ID tables into `build/gmid`, sizes the buffer into
-`build/buf32` (printing the relations it refuses), writes the cells' xschem schematics and netlists, draws their layouts, runs
+`build/buf32` (printing the relations it refuses), writes the cells' xschem schematics and netlists, draws their layouts and
+the buffer's (printing its area by part), runs
 `signoff run signoff/buf32.toml`, measures R(code) of the bank on its extracted netlist, writes
 the charging rates of both panels into `build/panel` and the trim codes at tt into
 `build/buf32/trim.json`.
@@ -50,27 +52,34 @@ that everything that failed stands in `signoff/pending` with its reason.
 
 | command | what it does |
 | --- | --- |
-| `ledgm schematic SIZES --out build/cells` | xschem schematics and symbols of the cells, netlisted with xschem |
-| `ledgm layout SIZES --out build/cells` | device GDS from Magic, then the cells placed and wired with klayout.db |
+| `ledgm schematic build/buf32` | xschem schematics and symbols of the cells from the folder's `sizes.json`, netlisted with xschem, beside `buf32.spice` |
+| `ledgm layout build/buf32` | device GDS from Magic, then the cells placed and wired with klayout.db, into the same folder |
 | `ledgm bank build/extracted/rgd_bank.spice` | R(code) for all 32 codes at tt from the extracted netlist |
 | `ledgm tables --out build/gmid` | gm/ID tables of nfet_g5v0d10v5 and pfet_g5v0d10v5 at the six corners, and mismatch.json (doc/tables.md) |
 | `ledgm panel PANEL.toml --charging` | charging rate of each channel, lumped, distributed and Elmore, and the spread (doc/panel.md) |
 | `ledgm size PANEL.toml --out build/buf32` | sizes.json, the schematics and netlist of buf32 and its bench decks; each design relation's margin with every term of the offset and latch relations, and a refusal naming the relation a point misses (doc/sizing_buf32.md) |
 | `ledgm size PANEL.toml --out build/buf32 --study` | the same for a point that misses a relation: the refusal is printed and listed in sizes.json, and the build is written so that the benches can measure it. `make size` uses it, because the sized point misses the offset and latch relations |
-| `ledgm trim build/buf32 --rrouting 0.3k,1.05k,1.8k --corner tt` | the charge bench's trim search through `signoff sim` at the corners named (a process name stands for each of its corners); the code of each line and the spread, printed and in `build/buf32/trim.json` |
+| `ledgm trim build/buf32 --rrouting 0.3k,1.05k,1.8k --corner tt` | the charge bench's trim search through `signoff sim` at the corners named (a process name stands for each of its corners); the code of each line and the spread, printed and in `build/buf32/trim.json`, and `--schematic` runs it on the schematic even where there is a layout |
 | `ledgm bench build/buf32 --benches mc,rout --corners tt,ss --mc 20` | the benches through `signoff sim`; per corner and supply the range of each figure, the mean, sigma and abs(mean) + 3 sigma of each sampled figure with the samples past 100 mV, and the closed-loop output impedance beside the paper's 1/gm + R_GD, in `build/buf32/bench/characterisation.md` |
-| `ledgm latch build/buf32 --corner tt` | the mc bench's step at code 31 without mismatch through `signoff sim`, at the supplies of the latch rows; each run's `error_rise_mv` and `error_fall_mv` against those rows, and exit 1 where one misses |
-| `ledgm signoff buf32` | `signoff run signoff/buf32.toml` |
+| `ledgm latch build/buf32 --corner tt` | the mc bench's step at code 31 without mismatch through `signoff sim`, at the supplies of the latch rows; each run's `error_rise_mv` and `error_fall_mv` against those rows, and exit 1 where one misses, and `--schematic` runs it on the schematic even where there is a layout |
+| `ledgm signoff buf32` | `signoff run signoff/buf32.toml`, with the spec rows on the schematic |
 
 `make trim` writes the trim codes at tt, and `make bench` the mismatch picture into
 doc/mismatch_buf32.md (the mc bench, 20 samples, tt, ss_hot, ff_cold and sf_hot, both supplies).
 `make bench-signoff` times a whole `signoff run` with its ngspice runs into doc/benchmarks.md,
-`make bench-tables` does the same for a full `ledgm tables` run, and
+`make bench-tables` does the same for a full `ledgm tables` run, `make picture` renders
+buf32's layout into doc/layout_buf32.png, and
 `make tables-accuracy` compares the lookup with direct operating points into doc/tables.md.
-The sizes file holds the device sizes. `make` builds the cells from `build/buf32/sizes.json`,
-which `ledgm size` writes; `tests/cases/buf32_start.json` is the plan's start point, kept for the
-cells' tests. A missing, zero or negative size stops the command with the field's
-name, before anything is written. The same steps are a Python API (`ledgm.sizes.load`,
+The sizes file holds the device sizes. `ledgm size` writes it as `build/buf32/sizes.json`, and
+`ledgm schematic` and `ledgm layout` take that build folder and write the cells' schematics,
+netlists and GDS into it, so that signoff finds the cells beside `buf32.spice`. The folder's
+`sizes.json` must size every device and capacitor of the buffer. A missing folder or file, a
+garbled file, a device of the buffer that is not sized, or a zero or negative size stops the
+command with the name of what is wrong, before anything is written.
+`tests/cases/buf32_start.json` is the plan's start point, which sizes the cells alone. The cells'
+tests draw it through the Python API, which asks for the buffer only through
+`ledgm.sizes.require_buffer` or `ledgm.sizes.load_build`. The same steps are a Python API
+(`ledgm.sizes.load`, `ledgm.sizes.load_build`,
 `ledgm.schematic.build`, `ledgm.layout.cells.build`, `ledgm.bank.measure`, `ledgm.tables.build`,
 `ledgm.tables.Lookup`, `ledgm.Panel`, `ledgm.size_buffer`, `ledgm.trim.trim`,
 `ledgm.characterise.characterise`, `ledgm.latch.check`).
@@ -84,5 +93,10 @@ layouts and schematics, the benches, the planted faults and rows of the project'
 `latch_fall` fail where a mismatch sample's output has not come back to its input four row times
 after the charge rows' step at code 31. The latch rows run in every mismatch sample, which CI can't
 afford for a planted fault, so the fault `boost_one_side` is caught by `ledgm latch` at tt. Its
-`[vars]` entry `build` is the build folder that the benches and the netlist come from; `ledgm trim` and
-`ledgm bench` set it to the folder they are given. Design notes are in `doc/`.
+`[vars]` entry `build` is the build folder that the benches, the netlist and the cells come from
+(`cells` is `$build`); `ledgm trim`, `ledgm bench` and `ledgm latch` set it to the folder they are given,
+and `--cells` takes the cells from another folder. The entry `buf32_layout` is empty, so the default
+run judges the spec rows on buf32's schematic: `make signoff` first runs signoff's drc, lvs and pex on
+buf32's layout (`-D buf32_layout=build/buf32/buf32.gds`), and `make bench-signoff-extracted` runs
+every row on the extracted netlist, which takes about an hour on 8 cores, more than CI may take
+(doc/layout_buf32.md). Design notes are in `doc/`.

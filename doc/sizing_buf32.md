@@ -302,8 +302,8 @@ at every corner are in the table of Figures on the schematic).
 count given, and writes `characterisation.md` and `.json`: the range of each figure, and for sampled
 figures the mean, sigma (n - 1, as signoff takes it) and abs(mean) + 3 sigma, with every sample whose
 offset lies more than 100 mV from zero. Both commands check first that the cells signoff takes from
-`build/cells` are the ones inside the build folder's netlist, because a cell folder drawn from
-another sizes file would be simulated without a word.
+the build folder (or from `--cells`) are the ones inside the build folder's netlist, because cells
+drawn from another sizes file would be simulated without a word.
 
 ## Figures on the schematic
 
@@ -463,7 +463,9 @@ that step.
 
 The gate is not passed: spread_ratio, rate_monotonic, the code-31 offsets, offset_high_code0 and
 latch_rise miss, so by the plan the buffer goes back to review with these figures before any layout.
-Each row stays in signoff/pending with its figure and cause.
+Each row stays in signoff/pending with its figure and cause. The best point was laid out all the same,
+with these rows listed, to see what the layout adds (doc/layout_buf32.md); for that the up detector
+pair was moved to 16 um for the same gm/ID (1.0/16 um), so that it can be split into halves.
 
 ## The mismatch picture
 
