@@ -1,10 +1,13 @@
 Design review findings
 ======================
 
-These are the findings R1 to R11 of the design review of the buffer plan and R12 to R16 of the review
-of the code-31 offset and the boost latch, each with the fix the plan took and what in this
-repository covers it today. A finding that nothing covers yet names
-the step of the plan that will. The figures come from the runs named in doc/sizing_buf32.md.
+These are the findings R1 to R11 of the design review of the buffer plan, R12 to R16 of the review
+of the code-31 offset and the boost latch, and R20 of the review of the boost that follows the pair,
+each with the fix the plan took and what in this repository covers it today. A finding that nothing
+covers yet names the step of the plan that will. The other findings of that last review (R17 to R19
+and R21 to R27) concern the boost that follows both pairs, the trim lever at the cold corners and the
+static code-31 offset, the design steps after this one, and are listed here when those are built.
+The figures come from the runs named in doc/sizing_buf32.md and doc/benchmarks.md.
 
 .. list-table::
    :header-rows: 1
@@ -22,16 +25,16 @@ the step of the plan that will. The figures come from the runs named in doc/sizi
      - A slew boost in each tail that flows through the bank; C_c 2 pF, R0 70 kOhm; a step model
        with boost, throttling and drop-out in ledgm size.
      - ``ledgm size`` holds the step model with boost, throttling and drop-out and its lever
-       relation at ff_cold, both supplies (doc/sizing_buf32.md). The step model is compared with a
-       transistor transient at tt in ``tests/test_buf32_schematic.py``. The charge bench, with the
-       trim search in its deck, runs on the schematic at every corner in ``signoff run``; at
-       ff_cold, 4.75 V spread_ratio is 0.04 and 0.07 (rising, falling), and the gate before layout
-       is recorded in doc/sizing_buf32.md. It missed at ff_cold, 5.25 V with the first sized point
+       relation at ff_cold, both supplies (doc/sizing_buf32.md). ``tests/test_buf32_schematic.py``
+       compares the step model at tt with the code-0 rates of CI's sign-off run on the extracted
+       netlist and with a transient of the schematic at code 31. The charge bench, with the trim
+       search in its deck, runs at every corner in ``signoff run``; on the schematic at ff_cold,
+       4.75 V spread_ratio was 0.04 and 0.07 (rising, falling), and the gate before layout is
+       recorded in doc/sizing_buf32.md. It missed at ff_cold, 5.25 V with the first sized point
        and was met with the second. With the half-size bank of the change of structure (R12) it
        misses there again (0.618) and at fs_cold (0.789), which is listed in signoff/pending.
-       On buf32's extracted netlist (``make bench-signoff-extracted``, 2026-12-20) it misses at
-       fs_cold (1.37 at 5.25 V) and at tt and ff_cold, 5.25 V (0.51 and 0.53), also in
-       signoff/pending.
+       On buf32's extracted netlist (CI's ``signoff run``, 2026-12-21) it misses at fs_cold (1.37
+       at 5.25 V) and at tt and ff_cold, 5.25 V (0.51 and 0.53), also in signoff/pending.
    * - R2
      - The code-0 charging rate had no margin: 94.9 % at ss_hot and ss_cold, 4.75 V, against 95 %.
      - blocks charge_rate
@@ -44,7 +47,7 @@ the step of the plan that will. The figures come from the runs named in doc/sizi
        start-point bank: R(0) 74.8 kOhm against 69.8 kOhm of R0 alone (``make bank``, tt, BOT at
        1.0 V, 1 uA), so the five closed gates add about 5 kOhm.
        On buf32's extracted netlist charge_rate is 94.98 % at sf_hot at both supplies, 0.02
-       points short (``make bench-signoff-extracted``, in signoff/pending).
+       points short (CI's ``signoff run``, in signoff/pending).
    * - R3
      - Retuning for R1 and R2 pushed V_drop to 1.2 to 2.5 V, so at ss_cold, 4.75 V and code 31
        neither pair works between 2.07 and 2.45 V.
@@ -53,9 +56,9 @@ the step of the plan that will. The figures come from the runs named in doc/sizi
        ledgm size rejects points whose ranges do not overlap.
      - ``ledgm size`` refuses a point whose ranges do not overlap at ss_cold, 4.75 V, code 31
        (common_range relation; at the sized point the overlap is 1.16 V and V_drop 0.42 V). The dc
-       bench on the schematic at ss_cold, 4.75 V, code 31 is ``test_dc_code31_ss_cold`` in
-       ``tests/test_buf32_schematic.py``.
-       On buf32's extracted netlist dc_error is 2.33 mV at most (ss_hot, 5.25 V).
+       bench at ss_cold, 4.75 V, code 31 is ``test_dc_code31_ss_cold`` in
+       ``tests/test_buf32_schematic.py``, which reads CI's sign-off run on the extracted netlist;
+       there dc_error is 2.33 mV at most (ss_hot, 5.25 V).
    * - R4
      - At code 31 the folding sources' mismatch is multiplied by the whole bank, giving 3 sigma
        offsets of 13 to 32 mV against 10 mV.
@@ -75,21 +78,19 @@ the step of the plan that will. The figures come from the runs named in doc/sizi
      - blocks pm_20p, or iq
      - C_c 2 pF, R0 setting Gm_mid, cascoded Miller in the relation.
      - ``ledgm size`` holds the phase-margin relation at ff_cold and sf_hot (two-pole estimate at
-       20 pF, 50.4 degrees at the sized point). The loop bench on the schematic at Vin 2.2 V, code 0,
-       ff_cold and sf_hot is ``test_phase_margin_mid_range_code0`` in ``tests/test_buf32_schematic.py``.
-       On buf32's extracted netlist pm_20p is 62.1 degrees at least (sf_hot, 5.25 V).
+       20 pF, 50.4 degrees at the sized point). The loop bench at Vin 2.2 V, code 0, ff_cold and
+       sf_hot is ``test_phase_margin_mid_range_code0`` in ``tests/test_buf32_schematic.py``, which
+       reads CI's sign-off run on the extracted netlist; there pm_20p is 62.1 degrees at least
+       (sf_hot, 5.25 V).
    * - R6
      - The CI budget counted bench CPU minutes only; a full signoff run is about 540 ngspice runs
        per design, about 120 minutes on 2 cores.
      - blocks the flow on 2 cores
      - Budget by run count; time the full buf32 run, faults included, before buf40.
-     - The full ``signoff run`` of buf32 on the schematic, with the dc, loop, charge and mc benches,
-       is timed with its run count and CPU time in doc/benchmarks.md. The benches' own faults
-       (rgd_switch_short, input_half_width, miller_quarter) are not planted yet, so their runs are
-       not in that count.
-       The same run on buf32's extracted netlist (``make bench-signoff-extracted``) took 3546 s on
-       8 cores and 26849 s of CPU time, more than CI may take, so CI judges the rows on the
-       schematic and checks buf32's layout with drc, lvs and pex (finding L4 below).
+     - The full ``signoff run`` of buf32 is timed with its run count and CPU time in
+       doc/benchmarks.md (``make bench-signoff``). On the schematic it took 9052 s of CPU and on the
+       extracted netlist 26849 s (2026-12-20). CI now makes the extracted run, with the faults
+       planted at one corner each, and is timed stage by stage (R20).
    * - R7
      - ``ledgm bench --corners tt,ss,ff,sf,fs`` names corners the lock does not define, and
        signoff sim stops.
@@ -186,11 +187,28 @@ the step of the plan that will. The figures come from the runs named in doc/sizi
      - latches could reach layout
      - The locked step at code 31, both edges, in every sample at six corners and both supplies;
        within 50 mV four row times after each edge.
-     - The mc bench runs the charge rows' step at code 31 in every sample and prints error_rise_mv
-       and error_fall_mv; ``latch_rise`` and ``latch_fall`` in signoff/buf32.toml hold them to 50 mV
-       at all six corners and both supplies over 20 samples. The planted fault boost_one_side (a
-       5 uA copy of the up boost into FB only) is caught by ``ledgm latch`` at tt
-       (``tests/test_latch.py``). Both rows miss on the schematic and are in signoff/pending.
+     - The latch bench runs the charge rows' step at code 31 in every sample and prints
+       error_rise_mv and error_fall_mv; ``latch_rise`` and ``latch_fall`` in signoff/buf32.toml hold
+       them to 50 mV at all six corners and both supplies over 20 samples. The planted fault
+       boost_one_side (a 5 uA copy of the up boost into FB only) is caught by signoff's faults check,
+       which runs the latch bench on the schematic at tt, 4.75 V with 2 samples (910.9 and
+       1080.8 mV against 3.9 mV without it). On the extracted netlist latch_rise misses (996 mV,
+       27 of 240 runs) and is in signoff/pending; latch_fall is met (24.0 mV).
+   * - R20
+     - The CI budget was already spent: 12975 s of CPU for CI with the rows on the schematic, about
+       7870 s more for input_half_width at six corners and 26849 s for the rows on the extracted
+       netlist, so nothing would land on a 2-core machine.
+     - blocks the CI limit on a 2-core machine, and every later step
+     - CI measured under taskset -c 0,1; every fault at one corner and supply; every planned bench
+       counted before it lands; the extracted rows on "c", with "rc" compared at one point of each
+       kind.
+     - ``.ci/run`` on clean clones, timed stage by stage under ``taskset -c 0,1`` and on all 8 cores
+       (doc/benchmarks.md, CI): before the change @BEFORE@; after it @AFTER@. The 2-core target of
+       100 minutes is @VERDICT@. The rows run on "c" in CI's one sign-off run, and
+       ``tests/test_extracted_figure.py`` holds "rc" within 0.02 points of the code-0 charging rate
+       and 0.05 mV of the code-31 dc error; the whole run on "rc" is a 'tool:' row in
+       signoff/pending. The faults run at one corner and supply each (input_half_width only at a
+       release, because its bench misses the code-31 rows without it).
 
 Findings of the layout step
 ---------------------------
@@ -236,11 +254,13 @@ checks and runs, not by a review of the plan.
        7490 capacitors, and one dc bench run took more than 14 minutes of CPU time; with wiring
        capacitance alone a whole signoff run took 3546 s on 8 cores and 26849 s of CPU time.
      - the spec rows can't be judged on the layout within CI
-     - CI judges the rows on the schematic and runs drc, lvs and pex on buf32's layout;
-       ``make bench-signoff-extracted`` judges them on the "c" extraction; the rc netlist is run at
-       one point.
-     - ``tests/test_extracted_figure.py`` (the rc figure within 0.05 mV of the c figure at code 31,
-       sf_hot, 5.25 V); the item is open in signoff/pending under ledgm:layout.
+     - CI judges the rows on the "c" extraction in its one sign-off run (R20); the rc netlist is
+       run at one point of each figure that wire resistance can move.
+     - ``tests/test_extracted_figure.py`` (rc within 0.02 points of c on the code-0 charging rate
+       through 1.8 kOhm and within 0.05 mV on the dc error at code 31, sf_hot, 5.25 V); the whole
+       run on "rc" is open in signoff/pending under ledgm:layout:rc. The rc netlist of 2026-12-21
+       holds 31137 wire resistors and 7532 capacitors, and a dc run on it did not finish its first
+       code within 20 minutes.
    * - L5
      - On the extracted netlist 27 of 240 mismatch samples latch after the rising step (996 mV at
        sf_hot, 4.75 V) against 1 on the schematic, the code-31 offsets are hundreds of millivolts
@@ -249,5 +269,5 @@ checks and runs, not by a review of the plan.
      - Not fixed. The boost's ratioed devices are drawn with unequal finger widths, so the binned
        models give them other ratios than the schematic's single devices (L3); drawing them from
        equal unit fingers in schematic and layout is the next step.
-     - ``make bench-signoff-extracted``; the rows are in signoff/pending with their extracted
-       figures.
+     - CI's ``signoff run`` on the extracted netlist; the rows are in signoff/pending with their
+       extracted figures.

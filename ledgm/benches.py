@@ -10,7 +10,7 @@ TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 SPEC = corners.SPEC
 # the project's own rows stand beside the locked include in the sign-off configuration
 CONFIG = Path("signoff/buf32.toml")
-DECKS = ("dc", "loop", "charge", "mc", "rout")
+DECKS = ("dc", "loop", "charge", "mc", "latch", "rout")
 BITS = 5
 # figures that a bench prints for characterisation only; no row judges them
 UNJUDGED = {"rout": ("rout_ohm", "rout_dc_ohm")}
@@ -158,7 +158,7 @@ def render(name, found, templates=TEMPLATES, limits=SPEC, overrides=None):
     a row, or one of the characterisation figures that no row judges (UNJUDGED). {{FIGURE.KEY}} is read
     from the about text of that row, {{BENCH.FIGURE.KEY}} from a row of another bench, and {{codes}}
     lists every code. overrides {KEY: text} fills a placeholder with the caller's own value (ledgm trim
-    gives its routing lines)."""
+    gives its routing lines, a test fewer codes)."""
     template = Path(templates) / f"{name}.sp"
     if not template.is_file():
         raise DeckError(f"{template}: no such template")
@@ -173,10 +173,10 @@ def render(name, found, templates=TEMPLATES, limits=SPEC, overrides=None):
 
     def fill(match):
         key = match.group(1)
-        if key == "codes":
-            return " ".join(str(code) for code in range(2 ** BITS))
         if overrides and key in overrides:
             return overrides[key]
+        if key == "codes":
+            return " ".join(str(code) for code in range(2 ** BITS))
         figure, _, part = key.rpartition(".")
         if not figure or part not in READERS or figure.count(".") > 1:
             raise DeckError(f"{template}: unknown placeholder {{{{{key}}}}}")

@@ -150,13 +150,10 @@ def cmd_bench(args):
 
 
 def cmd_latch(args):
-    found, misses = latch.check(args.build, corner_names=_list(args.corner), vdd=_supplies(args.vdd), cells=args.cells,
-                                out=args.out, schematic=args.schematic)
-    print(f"latch step of the {latch.BENCH} bench at code 31, without mismatch (mV)")
+    found = latch.measure(args.build, corner_names=_list(args.corner), vdd=_supplies(args.vdd), cells=args.cells,
+                          out=args.out, schematic=args.schematic)
+    print(f"step of the {latch.BENCH} bench at code 31, without mismatch (mV)")
     print(latch.table(found))
-    for line in misses:
-        print(line)
-    return 1 if misses else 0
 
 
 def cmd_signoff(args):
@@ -201,7 +198,7 @@ def parser():
     sweep.add_argument("--spec", default=str(corners.SPEC), help="limits file whose corners are swept")
     sweep.add_argument("--corners", help="comma-separated corner names; default: all of the specification's")
     sweep.add_argument("--lengths", help="comma-separated lengths (um) out of the grid; default: all")
-    sweep.add_argument("--jobs", type=int, help="ngspice processes at a time; default: the number of cores")
+    sweep.add_argument("--jobs", type=int, help="ngspice processes at a time; default: the cores ledgm may run on")
     sweep.add_argument("--seed", type=int, help="first seed of the mismatch runs")
     sweep.add_argument("--no-mismatch", action="store_true", help="leave out the Pelgrom runs")
     sweep.set_defaults(run=cmd_tables)
@@ -242,7 +239,7 @@ def parser():
 
     character = commands.add_parser("bench", help="characterise a build folder over corners and mismatch")
     character.add_argument("build", help="build folder of the design (ledgm size writes it)")
-    character.add_argument("--benches", default="dc,loop,charge,mc,rout", help="comma-separated bench names")
+    character.add_argument("--benches", default="dc,loop,charge,mc,latch,rout", help="comma-separated bench names")
     character.add_argument("--corners", help="corners, or processes for each of their corners; default: each row's")
     character.add_argument("--vdd", help="supplies (V), comma-separated; default: those of the rows")
     character.add_argument("--mc", type=int, help="mismatch samples of the sampled rows (signoff sim --samples)")
@@ -253,7 +250,7 @@ def parser():
     character.add_argument("--out", help="folder for the runs and the tables; default: BUILD/bench")
     character.set_defaults(run=cmd_bench)
 
-    step = commands.add_parser("latch", help="the mc bench's latch step without mismatch, against the latch rows")
+    step = commands.add_parser("latch", help="the latch bench's step at code 31 without mismatch, and its two gaps")
     step.add_argument("build", help="build folder of the design (ledgm size writes it)")
     step.add_argument("--corner", default="tt", help="corner, or process for each of its corners; commas for more")
     step.add_argument("--vdd", help="supplies (V), comma-separated; default: those of the latch rows")

@@ -1,9 +1,7 @@
 """Batch ngspice runs: one process and one thread for each job, in a folder of its own."""
 
-import os
 import re
 import shutil
-import subprocess
 import sys
 import tempfile
 import time
@@ -74,13 +72,14 @@ def run_job(job, folder, timeout=1800):
 
 
 def run_jobs(jobs, workers=None, scratch=None, progress=True):
-    """Run jobs on a pool of `workers` threads, each driving one ngspice process.
+    """Run jobs on a pool of `workers` threads, each driving one ngspice process; by default one for each
+    core that this process may run on.
 
     Returns {job name: result} once all have finished. The first failure cancels what has not
     started and is raised; its run folder is kept so that the deck and the printout can be read.
     progress is True for a line on stderr as each job ends, False for none, or a stream."""
     if workers is None:
-        workers = os.cpu_count() or 1
+        workers = tools.cores()
     if progress is True:
         progress = sys.stderr
     if not isinstance(workers, int) or workers < 1:

@@ -1,6 +1,13 @@
 """Running the EDA tools that ledgm drives."""
 
+import os
 import subprocess
+
+
+def cores():
+    """The cores this process may run on. Under taskset or a CI runner's limit that is fewer than
+    os.cpu_count(), and a pool sized by the machine would only crowd them."""
+    return len(os.sched_getaffinity(0))
 
 
 def run(command, error, cwd=None, env=None, timeout=600):

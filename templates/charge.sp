@@ -1,36 +1,36 @@
 * buf32 charge: 4 V steps into each routing line, and the trim code of every line but the longest
-.param code = 0
-.param rrouting = 1
-.param vfrom = {{rate_pct.low}}
-.param vto = {{rate_pct.high}}
-
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 1u
-VIN inp 0 pwl(0 {vfrom} 100n {vfrom} 101n {vto})
+* the step, written by the control block before each transient
+VIN inp 0 pwl(0 {{rate_pct.low}} 100n {{rate_pct.low}} 101n {{rate_pct.high}})
 
 * code bits, 0 V or VDD, the same code on RGD1 and RGD2
-EB0 rgd_0 0 vdd 0 {code - 2 * floor(code / 2)}
-EB1 rgd_1 0 vdd 0 {floor(code / 2) - 2 * floor(code / 4)}
-EB2 rgd_2 0 vdd 0 {floor(code / 4) - 2 * floor(code / 8)}
-EB3 rgd_3 0 vdd 0 {floor(code / 8) - 2 * floor(code / 16)}
-EB4 rgd_4 0 vdd 0 {floor(code / 16)}
+EB0 rgd_0 0 vdd 0 0
+EB1 rgd_1 0 vdd 0 0
+EB2 rgd_2 0 vdd 0 0
+EB3 rgd_3 0 vdd 0 0
+EB4 rgd_4 0 vdd 0 0
 
 XDUT vdd 0 inp out out ibias rgd_0 rgd_1 rgd_2 rgd_3 rgd_4 rgd_0 rgd_1 rgd_2 rgd_3 rgd_4 buf32
 
 * routing line and panel load
-RROUTE out line {rrouting}
+RROUTE out line 1
 RLOAD line cap {{spread_ratio.ohms}}
 CLOAD cap 0 {{spread_ratio.farads}}
 
 .control
 * Every vector of the search is made here, in the constant plot, so that destroy all after each
-* transient leaves them alone.
+* transient leaves them alone. The line, the code and the step are set by alter, which needs no reset
+* of the circuit between transients.
+setplot const
 compose lines values {{spread_ratio.routing}}
 let count = length(lines)
 let low_v = {{rate_pct.low}}
 let high_v = {{rate_pct.high}}
 let row_time = {{spread_ratio.time}}
 let edge_at = 100n
+let edge_end = edge_at + 1n
+let bit = 0
 let sample_at = edge_at + row_time
 let rise_code0 = vector(count) * 0
 let fall_code0 = vector(count) * 0
@@ -72,28 +72,33 @@ let cap_end = 0
 * of the two codes on either side of its sign change; bisection finds them in five steps after code 0.
 while line < count
   let line_ohms = lines[line]
-  alterparam rrouting = $&line_ohms
+  alter rroute = $&line_ohms
   let below = -1
   let above = 32
   let code = 0
   let tried = 0
   let searching = 1
   while searching
-    alterparam code = $&code
+    let bit = code - 2 * floor(code / 2)
+    alter eb0 gain = $&bit
+    let bit = floor(code / 2) - 2 * floor(code / 4)
+    alter eb1 gain = $&bit
+    let bit = floor(code / 4) - 2 * floor(code / 8)
+    alter eb2 gain = $&bit
+    let bit = floor(code / 8) - 2 * floor(code / 16)
+    alter eb3 gain = $&bit
+    let bit = floor(code / 16)
+    alter eb4 gain = $&bit
 
     * rising edge
-    alterparam vfrom = $&low_v
-    alterparam vto = $&high_v
-    reset
+    alter @vin[pwl] = [ 0 $&low_v $&edge_at $&low_v $&edge_end $&high_v ]
     tran 20n $&sample_at
     let cap_end = v(cap)[length(v(cap)) - 1]
     let rise = 100 * (cap_end - low_v) / (high_v - low_v)
     destroy all
 
     * falling edge
-    alterparam vfrom = $&high_v
-    alterparam vto = $&low_v
-    reset
+    alter @vin[pwl] = [ 0 $&high_v $&edge_at $&high_v $&edge_end $&low_v ]
     tran 20n $&sample_at
     let cap_end = v(cap)[length(v(cap)) - 1]
     let fall = 100 * (high_v - cap_end) / (high_v - low_v)

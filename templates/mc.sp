@@ -1,9 +1,9 @@
-* buf32 mc: offset in unity gain at three input levels and two codes, the latch step at code 31, and the offset trim
+* buf32 mc: offset in unity gain at three input levels and two codes, and the offset trim
 VDD vdd 0 {vdd}
 IBIAS vdd ibias 1u
 VIN inp step 0
-* latch step, written by the control block, 0 V at dc
-VSTEP step 0 dc 0 pwl(0 0 1 0)
+* the latch bench's step source, kept here at 0 V so that both decks hand the solver the same circuit
+VSTEP step 0 dc 0
 
 * code of each bank as a voltage, turned into bits of 0 V or VDD
 VCODE1 code1 0 0
@@ -21,15 +21,18 @@ BB4 rgd2_4 0 v = v(vdd) * floor(v(code2) / 16)
 
 XDUT vdd 0 inp out out ibias rgd1_0 rgd1_1 rgd1_2 rgd1_3 rgd1_4 rgd2_0 rgd2_1 rgd2_2 rgd2_3 rgd2_4 buf32
 
-* longest routing line and panel load, on for the whole deck
-* Neither the load nor VSTEP carries dc current, but their nodes change the solver's path, so a mismatch
-* sample with more than one dc point (a latched one) can land on another point than without them.
+* longest routing line and panel load, as in the latch bench
+* Neither carries dc current, but their nodes change the solver's path, so a mismatch sample with more
+* than one dc point (a latched one) can land on another point than without them.
 RROUTE out line {{charge.rate_pct.line}}
 RLOAD line cap {{charge.rate_pct.ohms}}
 CLOAD cap 0 {{charge.rate_pct.farads}}
 
 .control
-* The code voltages sit half a step above each whole code, so that floor() never meets an edge.
+* The code voltages sit half a step above each whole code, so that floor() never meets an edge. Each
+* offset is an operating point of its own, solved from nothing.
+setplot const
+let offset_zero = 0
 
 * code 0
 alter vcode1 dc = {{offset_low_code0_mv.code}} + 0.5
@@ -38,18 +41,24 @@ alter vin dc = {{offset_low_code0_mv.level}}
 op
 let offset_low_code0_mv = 1e3 * (v(out) - v(inp))
 print offset_low_code0_mv
+destroy all
 alter vcode1 dc = {{offset_mid_code0_mv.code}} + 0.5
 alter vcode2 dc = {{offset_mid_code0_mv.code}} + 0.5
 alter vin dc = {{offset_mid_code0_mv.level}}
 op
 let offset_mid_code0_mv = 1e3 * (v(out) - v(inp))
 print offset_mid_code0_mv
+set point_plot = $curplot
+setplot const
+let offset_zero = {$point_plot}.offset_mid_code0_mv
+destroy all
 alter vcode1 dc = {{offset_high_code0_mv.code}} + 0.5
 alter vcode2 dc = {{offset_high_code0_mv.code}} + 0.5
 alter vin dc = {{offset_high_code0_mv.level}}
 op
 let offset_high_code0_mv = 1e3 * (v(out) - v(inp))
 print offset_high_code0_mv
+destroy all
 
 * code 31
 alter vcode1 dc = {{offset_low_code31_mv.code}} + 0.5
@@ -58,74 +67,58 @@ alter vin dc = {{offset_low_code31_mv.level}}
 op
 let offset_low_code31_mv = 1e3 * (v(out) - v(inp))
 print offset_low_code31_mv
+destroy all
 alter vcode1 dc = {{offset_mid_code31_mv.code}} + 0.5
 alter vcode2 dc = {{offset_mid_code31_mv.code}} + 0.5
 alter vin dc = {{offset_mid_code31_mv.level}}
 op
 let offset_mid_code31_mv = 1e3 * (v(out) - v(inp))
 print offset_mid_code31_mv
+destroy all
 alter vcode1 dc = {{offset_high_code31_mv.code}} + 0.5
 alter vcode2 dc = {{offset_high_code31_mv.code}} + 0.5
 alter vin dc = {{offset_high_code31_mv.level}}
 op
 let offset_high_code31_mv = 1e3 * (v(out) - v(inp))
 print offset_high_code31_mv
-
-* Latch at code 31
-* The charge rows' step goes up and back down, and the gap to the input is read four row times after
-* each edge, when a healthy sample has settled to its offset. Only that value counts, so the time step
-* is coarse. The times are made in the constant plot, so that the measures after the transient find them.
-setplot const
-let low_v = {{charge.rate_pct.low}}
-let step_v = {{charge.rate_pct.high}} - low_v
-let row_time = {{charge.rate_pct.time}}
-let settle = 4 * row_time
-let rise_at = 100n
-let rise_top = rise_at + 1n
-let rise_read = rise_at + settle
-let fall_at = rise_read + 100n
-let fall_bottom = fall_at + 1n
-let fall_read = fall_at + settle
-alter vcode1 dc = {{error_rise_mv.code}} + 0.5
-alter vcode2 dc = {{error_rise_mv.code}} + 0.5
-alter vin dc = $&low_v
-alter @vstep[pwl] = [ 0 0 $&rise_at 0 $&rise_top $&step_v $&fall_at $&step_v $&fall_bottom 0 ]
-* the initial solution would print every node of the buffer
-option noinit
-tran 100n $&fall_read 0 50n
-let gap = v(out) - v(inp)
-meas tran gap_rise find gap at=$&rise_read
-meas tran gap_fall find gap at=$&fall_read
-let error_rise_mv = 1e3 * abs(gap_rise)
-print error_rise_mv
-let error_fall_mv = 1e3 * abs(gap_fall)
-print error_fall_mv
-
-* Offset trim. The difference d = RGD1 - RGD2 runs from -31 to 31 (RGD1 = d or RGD2 = -d, the other
-* at 0). The offset falls or rises with d, in a direction the deck does not assume: both ends are
-* measured, and bisection keeps the two codes on either side of the sign change.
 destroy all
+
+* Offset trim. The difference d = RGD1 - RGD2 runs from -31 to 31 (RGD1 = d or RGD2 = -d, the other at
+* 0). d = 0 is the code-0 operating point at the trim's level, measured above. The search tries d = 1
+* and then steps away from 0 in the direction in which the offset shrinks, doubling the step, until the
+* sign changes; bisection then keeps the two codes on either side of the change, and the one with the
+* smaller offset is taken (a tie keeps the lower code). Where the offset keeps its sign up to the end,
+* the other end is measured too and the better end is taken. No direction is assumed. A trimmed
+* channel's code is small, so this takes one or two operating points where a bisection over the whole
+* range took eight.
+* phase: -1 d = 0 still to measure, 0 first step, 1 stepping out, 2 bisection, 3 the other end
+setplot const
 alter vin dc = {{offset_trimmed_mv.level}}
-let trim_low = -31
-let trim_high = 31
+let trim_level = {{offset_trimmed_mv.level}}
+let zero_level = {{offset_mid_code0_mv.level}}
+let near = 0
+let offset_near = 0
+let far = 0
+let offset_far = 0
 let trim = 0
+let offset = 0
 let code1 = 0
 let code2 = 0
-let offset = 0
-let offset_low = 0
-let offset_high = 0
+let direction = 1
+let reach = 1
+let phase = 0
 let searching = 1
-let ends = 2
+let keeps_sign = 0
+let other_end = 0
+let offset_other = 0
+if trim_level = zero_level
+  let offset_near = offset_zero
+  let trim = 1
+else
+  * d = 0 is measured here when the trim's level is not the code-0 point's
+  let phase = -1
+end
 while searching
-  if ends = 2
-    let trim = trim_low
-  else
-    if ends = 1
-      let trim = trim_high
-    else
-      let trim = floor((trim_low + trim_high) / 2)
-    end
-  end
   let code1 = 0.5
   let code2 = 0.5
   if trim > 0
@@ -139,37 +132,93 @@ while searching
   let offset = 1e3 * (v(out) - v(inp))
   destroy all
   echo "mc: RGD1 - RGD2 = $&trim, offset $&offset mV"
-  if ends = 2
-    let offset_low = offset
-    let ends = 1
+  if phase = -1
+    let offset_near = offset
+    let phase = 0
+    let trim = 1
   else
-    if ends = 1
-      let offset_high = offset
-      let ends = 0
-      if offset_low * offset_high > 0
-        echo "mc: the offset keeps its sign over the whole trim range"
-        let searching = 0
-      end
+    if phase = 3
+      let offset_other = offset
+      let searching = 0
     else
-      if offset * offset_low > 0
-        let trim_low = trim
-        let offset_low = offset
+      if offset * offset_near <= 0
+        let far = trim
+        let offset_far = offset
+        let phase = 2
       else
-        let trim_high = trim
-        let offset_high = offset
+        if phase = 0
+          if abs(offset) < abs(offset_near)
+            let near = trim
+            let offset_near = offset
+          else
+            let direction = -1
+          end
+          let phase = 1
+        else
+          let near = trim
+          let offset_near = offset
+        end
+      end
+      if phase = 1
+        if abs(near) = 31
+          echo "mc: the offset keeps its sign over the whole trim range"
+          let keeps_sign = 1
+          let other_end = -near
+          let phase = 3
+          let trim = other_end
+        else
+          if near = 0
+            let trim = direction
+          else
+            let reach = 2 * abs(near)
+            if reach > 31
+              let reach = 31
+            end
+            let trim = direction * reach
+          end
+        end
+      end
+      if phase = 2
+        if abs(far - near) <= 1
+          let searching = 0
+        else
+          let trim = floor((near + far) / 2)
+        end
       end
     end
   end
-  if trim_high - trim_low <= 1
+  if offset_near = 0
     let searching = 0
   end
 end
-if abs(offset_low) <= abs(offset_high)
-  let trim = trim_low
-  let offset_trimmed_mv = offset_low
+if keeps_sign
+  let trim = near
+  let offset_trimmed_mv = offset_near
+  if abs(offset_other) < abs(offset_near)
+    let trim = other_end
+    let offset_trimmed_mv = offset_other
+  end
+  if abs(offset_other) = abs(offset_near)
+    if other_end < near
+      let trim = other_end
+      let offset_trimmed_mv = offset_other
+    end
+  end
 else
-  let trim = trim_high
-  let offset_trimmed_mv = offset_high
+  let trim = near
+  let offset_trimmed_mv = offset_near
+  if offset_near <> 0
+    if abs(offset_far) < abs(offset_near)
+      let trim = far
+      let offset_trimmed_mv = offset_far
+    end
+    if abs(offset_far) = abs(offset_near)
+      if far < near
+        let trim = far
+        let offset_trimmed_mv = offset_far
+      end
+    end
+  end
 end
 echo "mc: offset trim RGD1 - RGD2 = $&trim"
 print offset_trimmed_mv

@@ -90,3 +90,16 @@ def run_on_model(folder, deck, model, timeout=600):
     (folder / "run.log").write_text(done.stdout + done.stderr)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     return done.stdout
+
+
+# the one sign-off run of make signoff, whose run folders the tests read instead of simulating again
+SIGNOFF_RUN = ROOT / "build" / "signoff" / "buf32"
+
+
+@pytest.fixture(scope="session")
+def signoff_run():
+    """build/signoff/buf32/spec of the last make signoff; a missing run fails."""
+    spec = SIGNOFF_RUN / "spec"
+    if not (SIGNOFF_RUN / "report.json").is_file() or not spec.is_dir():
+        raise FileNotFoundError(f"{SIGNOFF_RUN} holds no finished sign-off run; run make signoff (make test does)")
+    return spec

@@ -1,3 +1,4 @@
+import os
 import sys
 
 import pytest
@@ -97,3 +98,17 @@ def test_signoff_refuses_a_garbled_define(tmp_path, define):
     with pytest.raises(bench.BenchError, match="NAME=VALUE"):
         bench.signoff("signoff/buf32.toml", doc, [define])
     assert not doc.exists()
+
+
+def test_jobs_default_to_the_cores_given(monkeypatch, tmp_path):
+    seen = []
+
+    def tables(out, workers, doc):
+        seen.append(workers)
+        return {"wall_s": 1.0, "cpu_s": 1.0, "peak_tree_mib": 1.0}, 1
+
+    monkeypatch.setattr(bench, "tables", tables)
+    for given in ({2, 3}, {0, 1, 2}):
+        monkeypatch.setattr(os, "sched_getaffinity", lambda pid, given=given: set(given))
+        assert bench.main(["tables", "--out", str(tmp_path), "--doc", str(tmp_path / "doc.md")]) == 0
+    assert seen == [2, 3]

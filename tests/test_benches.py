@@ -15,7 +15,7 @@ FIGURES = {"dc": ["error_mv", "iq_ua"], "loop": ["pm_20p_deg", "pm_220p_deg"],
            "mc": [f"offset_{level}_code{code}_mv" for code in (0, 31) for level in ("low", "mid", "high")]
            + ["offset_trimmed_mv"]}
 # figures of the project's own rows and characterisation figures, which the locked file does not hold
-OWN = {"charge": ["rate_monotonic"], "mc": ["error_rise_mv", "error_fall_mv"], "rout": ["rout_dc_ohm", "rout_ohm"]}
+OWN = {"charge": ["rate_monotonic"], "latch": ["error_rise_mv", "error_fall_mv"], "rout": ["rout_dc_ohm", "rout_ohm"]}
 
 # A behavioural buffer: gain GM * R1 with a pole at R1 C1 and an output resistance ROUT, so that the
 # loads move the phase margin. 10 uA in RQ at 5 V, and 0.05 uA more for each step of the code.
@@ -84,7 +84,7 @@ def decks(tmp_path):
 
 
 def test_decks_carry_every_figure(tmp_path, decks):
-    names = ["dc.sp", "loop.sp", "charge.sp", "mc.sp", "rout.sp"]
+    names = ["dc.sp", "loop.sp", "charge.sp", "mc.sp", "latch.sp", "rout.sp"]
     assert [path.name for path in decks] == names
     assert sorted(path.name for path in (tmp_path / "decks").iterdir()) == sorted(names)
     locked = {row["figure"] for row in tomllib.loads(SPEC.read_text())["spec"]}
@@ -96,12 +96,15 @@ def test_decks_carry_every_figure(tmp_path, decks):
             assert f"{path.stem}.{figure}" in locked
             assert f"print {figure}\n" in text
         assert sorted(set(benches.PRINTED.findall(text))) == sorted(FIGURES.get(path.stem, []) + OWN.get(path.stem, []))
-    dc, loop, charge, mc, rout = (path.read_text() for path in decks)
+    dc, loop, charge, mc, latch, rout = (path.read_text() for path in decks)
     assert "compose lines values 1800 1050 300\n" in charge and "RLOAD line cap 3000\n" in charge
-    assert ".param vfrom = 0.3\n.param vto = 4.3\n" in charge and "let row_time = 3.6e-06\n" in charge
-    assert mc.count("alter vin dc = 2.2\n") == 3 and mc.count("dc = 31 + 0.5\n") == 8
-    assert "RROUTE out line 1800\nRLOAD line cap 3000\nCLOAD cap 0 2.2e-10\n" in mc
-    assert "let low_v = 0.3\nlet step_v = 4.3 - low_v\nlet row_time = 3.6e-06\n" in mc
+    assert "VIN inp 0 pwl(0 0.3 100n 0.3 101n 4.3)\n" in charge and "let row_time = 3.6e-06\n" in charge
+    assert "let low_v = 0.3\nlet high_v = 4.3\n" in charge and not re.search(r"^\s*reset\s*$", charge, re.M)
+    assert mc.count("alter vin dc = 2.2\n") == 3 and mc.count("dc = 31 + 0.5\n") == 6
+    assert latch.count("dc = 31 + 0.5\n") == 2
+    for deck in (mc, latch):
+        assert "RROUTE out line 1800\nRLOAD line cap 3000\nCLOAD cap 0 2.2e-10\n" in deck
+    assert "let low_v = 0.3\nlet step_v = 4.3 - low_v\nlet row_time = 3.6e-06\n" in latch
     assert "foreach vin 0.5 2.2 4.0\n" in rout
     assert "dc vin 0.2 4.3 0.1\n" in dc
     assert loop.count("foreach vin 0.2 2.2 4.3\n") == 2

@@ -1,3 +1,4 @@
+import csv
 import json
 import math
 import re
@@ -9,8 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from ledgm import corners, kit, sizing, stepmodel
-from ledgm.sim import subcircuits
+from ledgm import corners, kit, sizing, stepmodel, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "buf32"
@@ -31,6 +31,8 @@ RISE_AT = 0.1e-6
 FALL_AT = 20.1e-6
 STOP = 24e-6
 SETTLED_V = 0.003
+# the charge bench's routing lines, the longest first
+TRIM_LINES = (1800.0, 1050.0, 300.0)
 
 # The step model is a Miller integrator fed by the two pairs' tail, boost and bank. It leaves out the
 # output stage, the folding branch and the capacitance on the pairs' sources, and takes the bank as its
@@ -56,66 +58,41 @@ def limit(row):
     raise ParseError(f"{LIMITS}: no row {row}")
 
 
-# signoff runs
+# The loop and dc figures come from the sign-off run of make signoff, on buf32's extracted netlist.
 
-def signoff_sim(out, bench, *options, timeout):
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on PATH")
-    command = ["signoff", "sim", CONFIG, bench, "--schematic", "--out", str(out), *options]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=timeout)
-    if done.returncode != 0:
-        pytest.fail(f"{' '.join(command)} exited {done.returncode}\n{done.stdout}\n{done.stderr}")
-    spec = out / "spec"
-    check_cells(spec / bench)
-    return spec
-
-
-def check_cells(runs):
-    """The configuration takes the subcells from $cells, the build folder, so every run must hold the cells
-    of buf32.spice."""
-    sized = subcircuits(BUILD / "buf32.spice")
-    folders = sorted(runs.glob("*/cells.spice"))
-    if not folders:
-        pytest.fail(f"{runs}: no runs")
-    for path in folders:
-        simulated = subcircuits(path)
-        differ = [name for name in sized if simulated.get(name) != sized[name]]
-        if differ:
-            pytest.fail(f"{path}: {', '.join(differ)} differ from {BUILD / 'buf32.spice'}")
+@pytest.fixture(scope="session")
+def loop_runs(signoff_run):
+    return signoff_run
 
 
 @pytest.fixture(scope="session")
-def loop_runs(tmp_path_factory, built_cells):
-    out = tmp_path_factory.mktemp("loop")
-    return signoff_sim(out, "loop", "--corner", ",".join(LOOP_CORNERS), timeout=3600)
-
-
-@pytest.fixture(scope="session")
-def dc_run(tmp_path_factory, built_cells):
-    out = tmp_path_factory.mktemp("dc")
-    return signoff_sim(out, "dc", "--corner", "ss_cold", "--at", "vdd=4.75", timeout=1800)
+def dc_run(signoff_run):
+    return signoff_run
 
 
 # reading what signoff leaves
 
 def read_values(path):
-    """values.csv as {(row, where): [value, ...]} in the order printed. Every line must parse."""
+    """values.csv as {(row, where): [value, ...]} in the order printed, for the rows of UNITS. Every line
+    must parse, and every value must come from the extracted layout."""
     if not path.is_file():
         raise ParseError(f"{path}: missing")
     lines = path.read_text().splitlines()
     if not lines or lines[0] != HEADER:
         raise ParseError(f"{path}: the first line is not {HEADER!r}")
     found = {}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split(",")
+    for number, fields in enumerate(csv.reader(lines[1:]), start=2):
         if len(fields) != 5:
-            raise ParseError(f"{path}:{number}: {len(fields)} fields in {line!r}")
+            raise ParseError(f"{path}:{number}: {len(fields)} fields in {fields!r}")
         row, where, text, unit, netlist = fields
-        if row not in UNITS or unit != UNITS[row]:
-            raise ParseError(f"{path}:{number}: unexpected row or unit in {line!r}")
-        if netlist != "schematic":
-            raise ParseError(f"{path}:{number}: netlist {netlist!r}, not the schematic")
-        found.setdefault((row, where), []).append(number_from(text, f"{path}:{number}"))
+        value = number_from(text, f"{path}:{number}")
+        if netlist != "layout":
+            raise ParseError(f"{path}:{number}: netlist {netlist!r}, not the extracted layout")
+        if row not in UNITS:
+            continue
+        if unit != UNITS[row]:
+            raise ParseError(f"{path}:{number}: unit {unit!r} of row {row}, not {UNITS[row]!r}")
+        found.setdefault((row, where), []).append(value)
     return found
 
 
@@ -228,7 +205,7 @@ def fake_run(folder, values, drop=0, extra=""):
     for row, figure in (("pm_20p", "pm_20p_deg"), ("pm_220p", "pm_220p_deg")):
         kept = values[:len(values) - drop]
         lines += [f"{figure} = {value:.10e}" for value in kept]
-        rows += [f"{row},ff_cold vdd=4.75,{value:g},deg,schematic" for value in kept]
+        rows += [f"{row},ff_cold vdd=4.75,{value:g},deg,layout" for value in kept]
     (run / "run.log").write_text("\n".join(lines) + "\n" + extra)
     (folder / "values.csv").write_text("\n".join(rows) + "\n")
     return folder
@@ -271,11 +248,11 @@ def test_reader_refuses_a_bad_log_line(tmp_path, extra):
 
 
 @pytest.mark.parametrize("line", [
-    "pm_20p,ff_cold vdd=4.75,abc,deg,schematic",
+    "pm_20p,ff_cold vdd=4.75,abc,deg,layout",
     "pm_20p,ff_cold vdd=4.75,80.1,deg",
-    "pm_20p,ff_cold vdd=4.75,80.1,mV,schematic",
-    "pm_20p,ff_cold vdd=4.75,80.1,deg,extracted",
-    "gain,ff_cold vdd=4.75,80.1,dB,schematic",
+    "pm_20p,ff_cold vdd=4.75,80.1,mV,layout",
+    "pm_20p,ff_cold vdd=4.75,80.1,deg,schematic",
+    'gain,"ff_cold vdd=4.75, 3sigma",eighty,dB,layout',
 ])
 def test_reader_refuses_a_garbled_table(tmp_path, line):
     spec = fake_run(tmp_path, numbered())
@@ -360,40 +337,34 @@ def tt():
 
 
 @pytest.fixture(scope="session")
-def transistor_rates(tmp_path_factory, tt):
-    """{code: {"rising": %, "falling": %}} from the schematic, both codes run side by side."""
+def transistor_rates(tmp_path_factory, tt, signoff_run):
+    """{code: {"rising": %, "falling": %}} at tt and 4.75 V through 1.8 kOhm: code 0 from the sign-off run's
+    charge bench on the extracted netlist, where the longest line runs at code 0; code 31, which that
+    search never runs on the longest line, from a transient of the schematic."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
-    header = sizing.corner_header(kit.Kit("sky130"), tt)
-    runs = {}
-    for code in (0, 31):
-        folder = tmp_path_factory.mktemp(f"step{code}")
-        (folder / ".spiceinit").write_text("set ngbehavior=ps\nset ng_nomodcheck\nset num_threads=1\n")
-        (folder / "deck.sp").write_text(step_deck(header, code))
-        log = (folder / "run.log").open("w")
-        runs[code] = (folder, log, subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log,
-                                                    stderr=subprocess.STDOUT))
-    found = {}
-    try:
-        for code, (folder, log, process) in runs.items():
-            returncode = process.wait(timeout=900)
-            log.close()
-            if returncode != 0:
-                pytest.fail(f"ngspice exited {returncode} at code {code}; see {folder}/run.log")
-            measured = read_measures(folder / "run.log")
-            for name, level in (("before_rising", LOW), ("before_falling", HIGH)):
-                if abs(measured[name] - level) > SETTLED_V:
-                    pytest.fail(f"code {code}: the load sits at {measured[name]:.4f} V before the edge, "
-                                f"not {level} V")
-            span = HIGH - LOW
-            found[code] = {"rising": 100 * (measured["after_rising"] - LOW) / span,
-                           "falling": 100 * (HIGH - measured["after_falling"]) / span}
-    finally:
-        for folder, log, process in runs.values():
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-            log.close()
+    log = signoff_run / "charge" / f"tt_vdd_{VDD:g}" / "run.log"
+    tried = [entry for entry in trim.read_run(log, TRIM_LINES)["tried"]
+             if entry["ohm"] == sizing.LONG_ROUTING_KOHM * 1e3 and entry["code"] == 0]
+    if len(tried) != 1:
+        raise ParseError(f"{log}: {len(tried)} runs of the longest line at code 0, not one")
+    found = {0: {"rising": tried[0]["rising_pct"], "falling": tried[0]["falling_pct"]}}
+
+    folder = tmp_path_factory.mktemp("step31")
+    (folder / ".spiceinit").write_text("set ngbehavior=ps\nset ng_nomodcheck\nset num_threads=1\n")
+    (folder / "deck.sp").write_text(step_deck(sizing.corner_header(kit.Kit("sky130"), tt), 31))
+    with (folder / "run.log").open("w") as output:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=output, stderr=subprocess.STDOUT,
+                              timeout=900)
+    if done.returncode != 0:
+        pytest.fail(f"ngspice exited {done.returncode} at code 31; see {folder}/run.log")
+    measured = read_measures(folder / "run.log")
+    for name, level in (("before_rising", LOW), ("before_falling", HIGH)):
+        if abs(measured[name] - level) > SETTLED_V:
+            pytest.fail(f"code 31: the load sits at {measured[name]:.4f} V before the edge, not {level} V")
+    span = HIGH - LOW
+    found[31] = {"rising": 100 * (measured["after_rising"] - LOW) / span,
+                 "falling": 100 * (HIGH - measured["after_falling"]) / span}
     return found
 
 
@@ -443,7 +414,8 @@ def test_step_model_against_schematic(step_models, transistor_rates, code, edge)
     2.0,
     # The load's RC alone caps code 0 at 96.7 %, so a smaller C_c gains the model little.
     pytest.param(0.5, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "half C_c gives 96.2 % at code 0 on both edges, within a point of the schematic's 95.5 and 95.8 %"))),
+        "half C_c gives 96.2 % at code 0 on both edges, within a point of the extracted netlist's 95.68 % on "
+        "the falling edge (95.17 % rising)"))),
 ])
 def test_tolerance_sees_a_wrong_miller_capacitor(step_models, transistor_rates, factor):
     model = step_models[0]
@@ -455,7 +427,7 @@ def test_tolerance_sees_a_wrong_miller_capacitor(step_models, transistor_rates, 
 
 @pytest.mark.parametrize("code", [
     pytest.param(0, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "at code 0 the schematic gives 95.5 % rising and 95.7 % falling, 0.3 points apart"))),
+        "at code 0 the extracted netlist gives 95.17 % rising and 95.68 % falling, 0.51 points apart"))),
     pytest.param(31, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
         "at code 31 the schematic gives 89.4 % rising and 88.6 % falling, 0.8 points apart"))),
 ])

@@ -104,3 +104,29 @@ def test_a_wide_pin_needs_room_for_its_width(gap, fails):
             board.route(LEVELS, attempts=3)
     else:
         board.route(LEVELS, attempts=3)
+
+
+def test_the_binned_wires_block_as_the_whole_list_does():
+    # random wires on a 0.05 um grid, some wide, the list growing between questions and then replaced
+    import random
+    chance = random.Random(7)
+    board = make()
+    for _ in range(2):
+        board.verticals = []
+        for count in range(400):
+            width = chance.choice((0.0, MET2_WIDTH, canvas.WIDE))
+            low = round(chance.uniform(-20, 20), 2)
+            board.verticals.append(canvas.Wire(chance.choice("ab"), round(chance.uniform(-30, 30) / 0.05) * 0.05,
+                                               low, low + round(chance.uniform(0, 5), 2), width))
+            if count % 4:
+                continue
+            x = round(chance.uniform(-32, 32) / 0.05) * 0.05
+            y1 = round(chance.uniform(-22, 22), 2)
+            net, wide = chance.choice("abc"), chance.random() < 0.3
+            width, end = (canvas.WIDE, canvas.WIDE_END) if wide else (MET2_WIDTH, MET2_END)
+            whole = not canvas._blocked(board.verticals, net, x, y1, y1 + 1.0, width, MET2_SPACE, end,
+                                        MET2_WIDTH, MET2_END)
+            if wide:
+                board.wide.add(net)
+            assert board._vertical_free(net, x, y1, y1 + 1.0, wide=wide) == whole
+            board.wide.discard(net)

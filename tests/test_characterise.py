@@ -61,10 +61,10 @@ def test_one_sample_has_no_sigma():
 
 # reading mismatch runs
 
-def fake_runs(folder, samples, corner="tt", vdd="4.75", deck=DECK):
-    """A sampled mc run per entry of samples, each {figure: value}; the other figures of the deck print 1 mV."""
+def fake_runs(folder, samples, corner="tt", vdd="4.75", deck=DECK, bench="mc"):
+    """A sampled run per entry of samples, each {figure: value}; the other figures of the deck print 1 mV."""
     for number, values in enumerate(samples, start=1):
-        run = folder / "mc" / f"{corner}_vdd_{vdd}_sample_{number}"
+        run = folder / bench / f"{corner}_vdd_{vdd}_sample_{number}"
         run.mkdir(parents=True)
         lines = [f"{figure} = {values.get(figure, 1.0):.10e}" for figure in characterise.figures_of(deck)]
         (run / "run.log").write_text("\n".join(lines) + "\n")
@@ -82,13 +82,18 @@ def test_far_samples_are_named_in_either_order(tmp_path, order):
 
 
 def test_the_latch_figures_are_summarised(tmp_path):
-    deck = tmp_path / "mc.sp"
-    deck.write_text(benches.render("mc", benches.rows()))
-    spec = fake_runs(tmp_path / "spec", [{"error_rise_mv": 1.5}, {"error_rise_mv": 1792.0}], deck=deck)
-    entry = characterise.summarise(spec, "mc", deck)["tt, 4.75 V"]
+    deck = tmp_path / "latch.sp"
+    deck.write_text(benches.render("latch", benches.rows()))
+    spec = fake_runs(tmp_path / "spec", [{"error_rise_mv": 1.5}, {"error_rise_mv": 1792.0}], deck=deck,
+                     bench="latch")
+    entry = characterise.summarise(spec, "latch", deck)["tt, 4.75 V"]
     assert entry["far"]["error_rise_mv"] == [2] and entry["far"]["error_fall_mv"] == []
     assert entry["statistics"]["error_rise_mv"]["mean"] == pytest.approx((1.5 + 1792.0) / 2)
-    assert set(FIGURES) < set(entry["statistics"])
+    assert set(entry["statistics"]) == {"error_rise_mv", "error_fall_mv"}
+
+
+def test_the_mc_figures_are_summarised():
+    assert characterise.figures_of(DECK) == FIGURES
 
 
 def test_a_sample_just_past_the_far_bound(tmp_path):

@@ -1,7 +1,5 @@
-import os
+import math
 import shutil
-import subprocess
-import tomllib
 
 import pytest
 
@@ -9,140 +7,155 @@ from conftest import ROOT
 from ledgm import benches, cli, latch, sim
 
 CONFIG = ROOT / "signoff" / "buf32.toml"
-PATCH = ROOT / "tests" / "faults" / "boost_one_side.patch"
 BUILT = ROOT / "build" / "buf32"
-
-
-@pytest.fixture(scope="module")
-def limits():
-    return latch.rows(CONFIG)[0]
 
 
 def write_log(folder, rise, fall):
     folder.mkdir(parents=True, exist_ok=True)
-    lines = ["offset_low_code31_mv = 2.1975e+00"]
+    lines = ["gap_rise = 1.9305e-04"]
     lines += [line for line in (rise, fall) if line is not None]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
     return folder / "run.log"
 
 
-# rows
-
-def test_rows_judge_every_sample_at_every_corner():
-    entries = {entry["figure"]: entry for entry in tomllib.loads(CONFIG.read_text())["spec"]}
-    locked = tomllib.loads((ROOT / "signoff" / "buf32.limits.toml").read_text())
-    for figure in ("mc.error_rise_mv", "mc.error_fall_mv"):
-        row = entries[figure]
-        assert "statistic" not in row and row["samples"] == 20
-        assert row["corners"] == [corner["name"] for corner in locked["corner"]]
-        assert row["at"] == {"vdd": [4.75, 5.25]}
+def copy_build(folder):
+    """A build folder with the built sizes and netlist and freshly written decks."""
+    folder.mkdir()
+    for name in ("sizes.json", "buf32.spice"):
+        shutil.copy(BUILT / name, folder / name)
+    benches.write_decks(folder)
+    return folder
 
 
-def test_rows_give_both_limits_and_supplies(limits):
-    assert set(limits) == {"error_rise_mv", "error_fall_mv"}
-    assert latch.rows(CONFIG)[1] == [4.75, 5.25]
+# supplies
+
+def test_supplies_are_those_of_the_latch_rows():
+    assert latch.supplies(CONFIG) == [4.75, 5.25]
 
 
-def test_a_configuration_without_a_latch_row_is_refused(tmp_path):
-    text = CONFIG.read_text()
+def row(name, figure, at):
+    return f'[[spec]]\nname = "{name}"\nfigure = "{figure}"\nmax = 50\n{at}\n'
+
+
+def test_supplies_of_both_rows_are_joined(tmp_path):
     own = tmp_path / "own.toml"
-    own.write_text(text.replace('figure = "mc.error_fall_mv"', 'figure = "mc.other_mv"'))
-    with pytest.raises(latch.LatchError, match=r"no row judges mc\.error_fall_mv"):
-        latch.rows(own)
+    own.write_text(row("latch_rise", "latch.error_rise_mv", "at = {vdd = [5.25]}")
+                   + row("latch_fall", "latch.error_fall_mv", "at = {vdd = 4.75}"))
+    assert latch.supplies(own) == [4.75, 5.25]
 
 
-def test_a_latch_row_with_a_min_is_refused(tmp_path):
-    text = CONFIG.read_text()
+@pytest.mark.parametrize("text, match", [
+    (row("latch_rise", "mc.error_rise_mv", "at = {vdd = [4.75]}"), "no row reads latch.error_rise_mv"),
+    (row("latch_rise", "latch.error_rise_mv", 'at = {vdd = ["high"]}'), "latch_rise names no supply"),
+    (row("latch_rise", "latch.error_rise_mv", "at = {vdd = [4.75, -5.25]}"), "latch_rise names no supply"),
+    (row("latch_rise", "latch.error_rise_mv", "at = {vdd = []}"), "latch_rise names no supply"),
+    (row("latch_rise", "latch.error_rise_mv", "at = {temp = [27]}"), "latch_rise names no supply"),
+    (row("latch_rise", "latch.error_rise_mv", "at = {vdd = [4.75]}")
+     + row("latch_fall", "latch.error_fall_mv", ""), "latch_fall names no supply"),
+    ("[[spec]\n", "unreadable"),
+])
+def test_a_garbled_or_missing_supply_fails(tmp_path, text, match):
     own = tmp_path / "own.toml"
-    own.write_text(text.replace('name = "latch_rise"\n', 'name = "latch_rise"\nmin = 0\n'))
-    with pytest.raises(latch.LatchError, match="latch_rise must have a max and no min"):
-        latch.rows(own)
+    own.write_text(text)
+    with pytest.raises(latch.LatchError, match=match):
+        latch.supplies(own)
+
+
+def test_a_missing_configuration_fails(tmp_path):
+    with pytest.raises(latch.LatchError, match="unreadable"):
+        latch.supplies(tmp_path / "none.toml")
 
 
 # one run's figures
 
-def test_just_inside_passes_and_just_past_fails(tmp_path, limits):
-    bound = limits["error_rise_mv"][1]
-    log = write_log(tmp_path / "inside", f"error_rise_mv = {bound - 0.01}", f"error_fall_mv = {bound}")
-    values, misses = latch.judge(log, limits, "tt, 4.75 V")
-    assert values == {"error_rise_mv": pytest.approx(bound - 0.01), "error_fall_mv": pytest.approx(bound)}
-    assert misses == []
-
-    log = write_log(tmp_path / "past", f"error_rise_mv = {bound + 0.01}", "error_fall_mv = 1.0")
-    _, misses = latch.judge(log, limits, "tt, 4.75 V")
-    assert len(misses) == 1 and misses[0].startswith("latch_rise misses at tt, 4.75 V: error_rise_mv = ")
+def test_both_figures_are_read_and_a_zero_gap_is_a_gap(tmp_path):
+    log = write_log(tmp_path, "error_rise_mv = 0", "error_fall_mv = 4.1167e-01")
+    assert latch.read(log) == {"error_rise_mv": 0.0, "error_fall_mv": pytest.approx(0.41167)}
 
 
 @pytest.mark.parametrize("rise, fall, match", [
     (None, "error_fall_mv = 1.0", "prints error_rise_mv 0 times"),
+    ("error_rise_mv = 1.0", None, "prints error_fall_mv 0 times"),
     ("error_rise_mv = 1.0\nerror_rise_mv = 2.0", "error_fall_mv = 1.0", "prints error_rise_mv 2 times"),
-    ("error_rise_mv = 1.0", "error_fall_mv = -3.0", "not a gap"),
+    ("error_rise_mv = 1.0", "error_fall_mv = -1e-6", "not a gap"),
+    ("error_rise_mv = -1e-6", "error_fall_mv = 1.0", "not a gap"),
 ])
-def test_a_missing_repeated_or_negative_figure_fails(tmp_path, limits, rise, fall, match):
+def test_a_missing_repeated_or_negative_figure_fails(tmp_path, rise, fall, match):
     log = write_log(tmp_path, rise, fall)
     with pytest.raises(latch.LatchError, match=match):
-        latch.judge(log, limits, "tt, 4.75 V")
+        latch.read(log)
 
 
 @pytest.mark.parametrize("line", ["error_rise_mv = nan", "error_rise_mv = 1.2.3", "error_rise_mv =",
                                   "error_rise_mv = inf", "error_rise_mv 1.0"])
-def test_an_unparsed_figure_fails(tmp_path, limits, line):
+def test_an_unparsed_figure_fails(tmp_path, line):
     log = write_log(tmp_path, line, "error_fall_mv = 1.0")
     with pytest.raises(sim.SimError, match="error_rise_mv"):
-        latch.judge(log, limits, "tt, 4.75 V")
+        latch.read(log)
 
 
-def test_a_missing_log_fails(tmp_path, limits):
+def test_a_missing_log_fails(tmp_path):
     with pytest.raises(sim.SimError, match="missing"):
-        latch.judge(tmp_path / "run.log", limits, "tt, 4.75 V")
+        latch.read(tmp_path / "run.log")
 
+
+# the command
 
 def test_a_build_folder_without_netlist_fails(tmp_path, capsys):
     assert cli.main(["latch", str(tmp_path)]) == 2
     assert "no sizes.json" in capsys.readouterr().err
 
 
-# The planted fault against the built netlist, both at tt and 4.75 V without mismatch. The patched copy
-# is built by the fault's own build command, and takes the tables, the cells and the .venv from this
-# project, none of which the patch touches. Both run on the schematic, because the patch adds MFXU to
-# buf32.spice only and buf32.gds in the cells folder stays as it was drawn.
-
-def run_check(build, out, monkeypatch, cells, project=ROOT):
-    monkeypatch.chdir(project)
-    found, _ = latch.check(build, corner_names=["tt"], vdd=[4.75], cells=cells, out=out, schematic=True)
-    assert [(entry["corner"], entry["vdd"]) for entry in found] == [("tt", 4.75)]
-    return found[0]["figures"]
-
-
-def test_the_built_netlist_does_not_latch(tmp_path, monkeypatch, limits, built_cells):
-    build = tmp_path / "buf32"
-    build.mkdir()
-    for name in ("sizes.json", "buf32.spice"):
-        shutil.copy(BUILT / name, build / name)
-    benches.write_decks(build)
-    figures = run_check(build, tmp_path / "latch", monkeypatch, built_cells)
-    assert all(figures[figure] <= limits[figure][1] for figure in latch.FIGURES), figures
+def fake_runs(folders, logs):
+    """A stand-in for sim.run that leaves the run folders given, each with its log, and checks that the
+    bench runs without mismatch."""
+    def run(config, bench_names, out, samples=None, **options):
+        assert bench_names == ["latch"] and samples == 0
+        for folder, text in zip(folders, logs):
+            (out / "spec" / "latch" / folder).mkdir(parents=True)
+            (out / "spec" / "latch" / folder / "run.log").write_text(text)
+        return out / "spec"
+    return run
 
 
-def test_the_planted_fault_latches(tmp_path, monkeypatch, limits, built_cells):
-    fault = next(entry for entry in tomllib.loads(CONFIG.read_text())["fault"] if entry["name"] == "boost_one_side")
-    assert ROOT / fault["patch"] == PATCH
+GOOD = "error_rise_mv = 0.19\nerror_fall_mv = 0.41\n"
 
-    project = tmp_path / "project"
-    for name in ("ledgm", "templates", "signoff", "tests/cases", "tests/faults"):
-        shutil.copytree(ROOT / name, project / name, ignore=shutil.ignore_patterns("__pycache__"))
-    (project / ".venv").symlink_to(ROOT / ".venv")
-    (project / "build").mkdir()
-    (project / "build" / "gmid").symlink_to(ROOT / "build" / "gmid")
-    done = subprocess.run(["patch", "-p1"], input=PATCH.read_text(), text=True, cwd=project, capture_output=True)
-    assert done.returncode == 0, done.stdout + done.stderr
 
-    # as signoff builds a fault: bash in the copy, with the copy ahead of the editable install
-    environment = dict(os.environ, PYTHONPATH=str(project))
-    done = subprocess.run(["bash", "-eo", "pipefail", "-c", fault["build"]], cwd=project, env=environment,
-                          capture_output=True, text=True, timeout=900)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    assert "XMFXU " in (project / "build" / "buf32" / "buf32.spice").read_text()
+@pytest.mark.parametrize("folders, logs, match", [
+    (["tt_vdd_4.75"], [GOOD], "no run at tt, 5.25 V"),
+    (["tt_vdd_4.75", "tt_vdd_5.25_sample_1"], [GOOD, GOOD], "a mismatch sample"),
+    (["tt_vdd_4.75", "tt_vdd_5.25"], [GOOD, "error_rise_mv = 0.19\n"], "prints error_fall_mv 0 times"),
+])
+def test_an_absent_mismatched_or_unread_run_exits_2(tmp_path, monkeypatch, capsys, built_cells, folders, logs, match):
+    build = copy_build(tmp_path / "buf32")
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(sim, "run", fake_runs(folders, logs))
+    assert cli.main(["latch", str(build), "--cells", str(built_cells), "--out", str(tmp_path / "latch")]) == 2
+    assert match in capsys.readouterr().err
 
-    figures = run_check(project / "build" / "buf32", tmp_path / "latch", monkeypatch, built_cells, project)
-    assert any(figures[figure] > limits[figure][1] for figure in latch.FIGURES), figures
+
+def test_a_failed_run_exits_2(tmp_path, monkeypatch, capsys, built_cells):
+    build = copy_build(tmp_path / "buf32")
+    monkeypatch.chdir(ROOT)
+
+    def run(*arguments, **options):
+        raise sim.SimError("signoff sim ... exited 2")
+    monkeypatch.setattr(sim, "run", run)
+    assert cli.main(["latch", str(build), "--cells", str(built_cells), "--out", str(tmp_path / "latch")]) == 2
+    assert "exited 2" in capsys.readouterr().err
+
+
+# the built schematic at tt and 4.75 V, without mismatch
+
+def test_the_built_schematic_gives_both_figures(tmp_path, monkeypatch, capsys, built_cells):
+    build = copy_build(tmp_path / "buf32")
+    monkeypatch.chdir(ROOT)
+    code = cli.main(["latch", str(build), "--corner", "tt", "--vdd", "4.75", "--schematic",
+                     "--cells", str(built_cells), "--out", str(tmp_path / "latch")])
+    printout = capsys.readouterr()
+    assert code == 0, printout.err
+    rows = [line for line in printout.out.splitlines() if line.startswith("| tt, ")]
+    assert len(rows) == 1 and rows[0].startswith("| tt, 4.75 V | "), printout.out
+    values = [float(cell) for cell in rows[0].strip("| ").split(" | ")[1:]]
+    assert len(values) == 2 and all(math.isfinite(value) and value >= 0 for value in values), rows[0]
+    assert latch.read(tmp_path / "latch" / "spec" / "latch" / "tt_vdd_4.75" / "run.log").keys() == set(latch.FIGURES)

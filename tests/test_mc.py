@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -38,6 +39,11 @@ def deck():
     return benches.render("mc", benches.rows())
 
 
+@pytest.fixture(scope="module")
+def latch_deck():
+    return benches.render("latch", benches.rows())
+
+
 def run_deck(tmp_path, deck, **buffer):
     model = BUFFER.format(**{name: f"{value:g}" for name, value in buffer.items()})
     printout = run_on_model(tmp_path / "run", deck, model)
@@ -69,6 +75,13 @@ def test_trim_finds_the_smallest_offset_without_assuming_a_sign(tmp_path, deck, 
     assert f"mc: offset trim RGD1 - RGD2 = {difference}\n" in printout
 
 
+@pytest.mark.parametrize("trim, tried", [(7.0, [1, -1]), (-7.0, [1]), (2.5, [1, -1, -2]), (-2.5, [1, 2])])
+def test_trim_starts_at_the_code0_point(tmp_path, deck, trim, tried):
+    """d = 0 is the code-0 point at 2.2 V, so a small trim takes one or two operating points."""
+    _, printout = run_deck(tmp_path, deck, constant=3.0, slope=0.0, mean=0.0, trim=trim)
+    assert [int(value) for value in re.findall(r"^mc: RGD1 - RGD2 = (-?\d+), offset", printout, re.M)] == tried
+
+
 def test_cases_put_the_best_trim_on_both_sides():
     """Each sign of the slope has a case where the trim just below the sign change wins and one where the
     one just above wins."""
@@ -90,22 +103,24 @@ def test_an_offset_that_never_changes_sign_keeps_the_nearer_end(tmp_path, deck):
     assert "mc: offset trim RGD1 - RGD2 = -31\n" in printout
 
 
-# the latch step, read four row times after each edge
+# the latch bench's step, read four row times after each edge
 
-def test_latch_gaps_are_the_offsets_at_the_step_levels(tmp_path, deck):
+def test_latch_gaps_are_the_offsets_at_the_step_levels(tmp_path, latch_deck):
     buffer = dict(constant=1.0, slope=0.5, mean=0.25, trim=7.0)
     model = BUFFER.format(**{name: f"{value:g}" for name, value in buffer.items()})
-    run_on_model(tmp_path / "run", deck, model)
+    run_on_model(tmp_path / "run", latch_deck, model)
     found = sim.printed(tmp_path / "run" / "run.log", LATCH)
     assert found["error_rise_mv"] == [pytest.approx(offset(4.3, 31, 31, **buffer), abs=1e-3)]
     assert found["error_fall_mv"] == [pytest.approx(offset(0.3, 31, 31, **buffer), abs=1e-3)]
 
 
-def test_a_healthy_buffer_has_no_latch_gap(tmp_path, deck):
+def test_a_healthy_buffer_has_no_latch_gap(tmp_path, deck, latch_deck):
     found, _ = run_deck(tmp_path, deck, constant=0.0, slope=0.0, mean=0.0, trim=0.0)
-    latch = sim.printed(tmp_path / "run" / "run.log", LATCH)
-    assert latch == {"error_rise_mv": [pytest.approx(0.0, abs=1e-3)], "error_fall_mv": [pytest.approx(0.0, abs=1e-3)]}
     assert found["offset_trimmed_mv"] == [pytest.approx(0.0, abs=1e-6)]
+    model = BUFFER.format(constant=0, slope=0, mean=0, trim=0)
+    run_on_model(tmp_path / "latch", latch_deck, model)
+    latch = sim.printed(tmp_path / "latch" / "run.log", LATCH)
+    assert latch == {"error_rise_mv": [pytest.approx(0.0, abs=1e-3)], "error_fall_mv": [pytest.approx(0.0, abs=1e-3)]}
 
 
 # A buffer that follows its input through a single pole of TAU: the gap after a 4 V edge is
@@ -121,8 +136,8 @@ BOUT OUT VSS V = v(lag)
 """
 
 
-def test_latch_gaps_are_read_four_row_times_after_each_edge(tmp_path, deck):
-    run_on_model(tmp_path / "run", deck, LAGGING.format(farads=f"{TAU / 1e6:g}"))
+def test_latch_gaps_are_read_four_row_times_after_each_edge(tmp_path, latch_deck):
+    run_on_model(tmp_path / "run", latch_deck, LAGGING.format(farads=f"{TAU / 1e6:g}"))
     found = sim.printed(tmp_path / "run" / "run.log", LATCH)
     settle = 4 * 3.6e-6
     rise = 4000 * math.exp(-settle / TAU)

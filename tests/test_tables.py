@@ -1,6 +1,8 @@
 import json
 import math
+import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -487,6 +489,21 @@ def test_an_interrupted_write_leaves_the_old_table(sky130, tt, gmid, tmp_path, m
 def test_worker_count(sky130):
     with pytest.raises(spice.SpiceError, match="1 or more"):
         spice.run_jobs([], workers=-1)
+
+
+def test_the_default_worker_count_is_the_cores_given(monkeypatch):
+    pools = []
+
+    class Pool(ThreadPoolExecutor):
+        def __init__(self, max_workers):
+            pools.append(max_workers)
+            super().__init__(max_workers)
+
+    monkeypatch.setattr(spice, "ThreadPoolExecutor", Pool)
+    for given in ({2, 3}, {0, 1, 2, 3, 4, 5}, {5}):
+        monkeypatch.setattr(os, "sched_getaffinity", lambda pid, given=given: set(given))
+        spice.run_jobs([], progress=False)
+    assert pools == [2, 6, 1]
 
 
 def test_progress_lines(sky130, tt, tmp_path, capsys):

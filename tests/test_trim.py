@@ -1,9 +1,5 @@
 import json
 import math
-import re
-import shutil
-import subprocess
-import sys
 
 import pytest
 
@@ -218,23 +214,17 @@ def test_a_build_folder_without_netlist_fails(tmp_path, capsys):
     assert not (build / "trim.json").exists()
 
 
-def test_trim_agrees_with_the_charge_bench(tmp_path, built_cells):
-    """ledgm trim and the charge bench run one search: the same codes and figures for the locked lines."""
-    build = tmp_path / "buf32"
-    build.mkdir()
-    for name in ("sizes.json", "buf32.spice"):
-        shutil.copy(built_cells / name, build / name)
-    command = [sys.executable, "-m", "ledgm", "trim", str(build), "--cells", str(built_cells), "--rrouting",
-               "0.3k,1.05k,1.8k", "--corner", "tt", "--vdd", "4.75", "--schematic"]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=1800)
-    assert done.returncode == 0, done.stdout + done.stderr
-    record = json.loads((build / "trim.json").read_text())
-    assert [run["corner"] for run in record["runs"]] == ["tt"]
-    run = record["runs"][0]
-    assert run["codes"]["1800"] == 0 and run["rate_monotonic"] == 1
-    bench = sim.run(ROOT / "signoff" / "buf32.toml", ["charge"], tmp_path / "sim", corner_names=["tt"], vdd=[4.75],
-                    schematic=True)
-    logged = trim.read_run(bench / "charge" / "tt_vdd_4.75" / "run.log", LINES)
-    assert logged["codes"] == run["codes"]
-    assert logged["spread_ratio"] == run["spread_ratio"]
-    assert re.search(r"\| 300 \| \d+ \|", done.stdout)
+def test_trim_agrees_with_the_charge_bench(signoff_run):
+    """make trim and the sign-off run's charge bench run one search at tt: the same codes and figures for the
+    locked lines at both supplies, read from build/buf32/trim.json and from the sign-off run's logs."""
+    path = ROOT / "build" / "buf32" / "trim.json"
+    if not path.is_file():
+        raise FileNotFoundError(f"{path} is missing; run make trim (make test does)")
+    record = json.loads(path.read_text())
+    assert [(run["corner"], run["vdd"]) for run in record["runs"]] == [("tt", 4.75), ("tt", 5.25)]
+    assert record["routing_ohm"] == sorted(LINES, reverse=True)
+    for run in record["runs"]:
+        logged = trim.read_run(signoff_run / "charge" / f"tt_vdd_{run['vdd']:g}" / "run.log", LINES)
+        assert logged["codes"] == run["codes"] and run["codes"]["1800"] == 0
+        assert logged["tried"] == run["tried"]
+        assert logged["spread_ratio"] == run["spread_ratio"] and logged["rate_pct"] == run["rate_pct"]

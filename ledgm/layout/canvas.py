@@ -1,5 +1,6 @@
 """Placement, taps, guard rings and wiring of a cell, on klayout.db."""
 
+import math
 from collections import defaultdict
 from dataclasses import dataclass
 
@@ -60,6 +61,34 @@ def _blocked(wires, net, at, low, high, width, space, end, default_width, defaul
     return False
 
 
+class Lines:
+    """The wires of a list that only grows, in bins by the line they run on.
+
+    The router asks whether a wire is free some 300000 times for buf32, and a scan of every wire drawn
+    took nine tenths of ledgm layout's time. Only wires closer than their widths and the spacing can
+    block, so _blocked is given those bins alone and answers as it would for the whole list."""
+
+    BIN = 2.0
+
+    def __init__(self, wires, default_width):
+        self.wires = wires
+        self.default_width = default_width
+        self.count = 0
+        self.bins = defaultdict(list)
+        self.widest = 0.0
+
+    def near(self, at, width, space):
+        for wire in self.wires[self.count:]:
+            self.bins[math.floor(wire.at / self.BIN)].append(wire)
+            self.widest = max(self.widest, wire.width or self.default_width)
+        self.count = len(self.wires)
+        reach = (width + self.widest) / 2 + space
+        found = []
+        for key in range(math.floor((at - reach) / self.BIN), math.floor((at + reach) / self.BIN) + 1):
+            found += self.bins.get(key, ())
+        return found
+
+
 class Canvas:
     def __init__(self, layout, name):
         self.layout = layout
@@ -75,6 +104,7 @@ class Canvas:
         self.fixed_tracks = []
         self.wide = set()      # nets whose wires carry the output current
         self.heavy = set()     # (net, x, y) of pins that take their current straight to a track
+        self._lines = {}
 
     # drawing
     def box(self, layer, x1, y1, x2, y2):
@@ -212,11 +242,20 @@ class Canvas:
             return WIDE, WIDE_END
         return (MET2_WIDTH, MET2_END) if layer == "met2" else (MET3_WIDTH, MET3_END)
 
+    def _near(self, name, default_width, at, width, space):
+        """Wires of self.verticals or self.tracks that may come within space of a wire at `at`; a new list
+        under that name gets new bins."""
+        wires = getattr(self, name)
+        lines = self._lines.get(name)
+        if lines is None or lines.wires is not wires:
+            lines = self._lines[name] = Lines(wires, default_width)
+        return lines.near(at, width, space)
+
     def _vertical_free(self, net, x, y1, y2, planned=(), wide=False):
         y1, y2 = sorted((y1, y2))
         width, end = self._size(net, "met2", wide)
-        return not _blocked(list(self.verticals) + list(planned), net, x, y1, y2, width, MET2_SPACE, end,
-                            MET2_WIDTH, MET2_END)
+        near = self._near("verticals", MET2_WIDTH, x, width, MET2_SPACE)
+        return not _blocked(near + list(planned), net, x, y1, y2, width, MET2_SPACE, end, MET2_WIDTH, MET2_END)
 
     def _track_free(self, net, y, x1, x2):
         # judged as drawn, a short track at its least length
@@ -225,7 +264,8 @@ class Canvas:
             middle = (x1 + x2) / 2
             x1, x2 = middle - MET3_MIN_LENGTH / 2, middle + MET3_MIN_LENGTH / 2
         width, end = self._size(net, "met3")
-        return not _blocked(self.tracks, net, y, x1, x2, width, MET3_SPACE, end, MET3_WIDTH, MET3_END)
+        near = self._near("tracks", MET3_WIDTH, y, width, MET3_SPACE)
+        return not _blocked(near, net, y, x1, x2, width, MET3_SPACE, end, MET3_WIDTH, MET3_END)
 
     def _add_vertical(self, net, x, y1, y2, wide=False):
         y1, y2 = sorted((y1, y2))

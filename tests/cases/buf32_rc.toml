@@ -26,11 +26,15 @@ name = "dc"
 deck = "$build/dc.sp"
 as_printed = ["error_mv"]
 
+[[bench]]
+name = "charge"
+deck = "$build/charge.sp"
+
 [vars]
 build = "build/buf32"
 cells = "$build"
 
-# KLU solves the rc netlist's 34 000 resistors several times faster than ngspice's default solver
+# KLU solves the rc netlist's 31137 wire resistors several times faster than ngspice's default solver
 [spice]
 init = ["set ngbehavior=ps"]
 options = "klu"

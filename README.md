@@ -9,8 +9,8 @@ charges at the rate of the channel with the longest line.
 
 Today the repository sizes the whole buffer for the 32-inch panel from its gm/ID tables and
 Pelgrom coefficients (`ledgm size`, doc/sizing_buf32.md), writes its transistor-level schematic and
-its benches (dc, loop, charge with the trim search, mc with the offset trim and the latch step at
-code 31, and the output impedance), and draws its layout (`ledgm layout`, doc/layout_buf32.md): the
+its benches (dc, loop, charge with the trim search, mc with the offset trim, latch with the step
+at code 31, and the output impedance), and draws its layout (`ledgm layout`, doc/layout_buf32.md): the
 degeneration bank `rgd_bank`, the two common-centroid input pairs `inpair_n` and `inpair_p` with
 their banks, and the whole buffer `buf32`, all clean in DRC and LVS. `signoff run` judges the benches
 on buf32's extracted netlist. `ledgm trim` gives the trim code of each routing line, and
@@ -25,14 +25,19 @@ items in [signoff/pending](signoff/pending).
 On a fresh clone, on a machine with the SKY130 kit under `$PDK_ROOT`:
 
     make          # set up, draw the cells and sign them off
-    make test     # set up and run the tests
+    make test     # set up, sign off if that is not done yet, and run the tests
 
 `make` creates `.venv`, sweeps the gm/ID tables into `build/gmid`, sizes the buffer into
 `build/buf32` (printing the relations it refuses), writes the cells' xschem schematics and netlists, draws their layouts and
 the buffer's (printing its area by part), runs
-`signoff run signoff/buf32.toml`, measures R(code) of the bank on its extracted netlist, writes
+`signoff run signoff/buf32.toml` (drc, lvs and pex of every layout, every spec row on buf32's
+extracted netlist, the planted faults), measures R(code) of the bank on its extracted netlist, writes
 the charging rates of both panels into `build/panel` and the trim codes at tt into
-`build/buf32/trim.json`.
+`build/buf32/trim.json`. Each step is a file target, so a second `make` or `make test` does not
+size, draw or sign off again unless a source changed. `make test` needs the sign-off run and the
+trim codes, because the tests that compare a figure with a simulation read that run's folders in
+`build/signoff/buf32` instead of simulating again. On 8 cores the whole of it takes about an hour;
+doc/benchmarks.md has the times of each stage.
 
 ## Tools the project needs
 
@@ -61,11 +66,12 @@ that everything that failed stands in `signoff/pending` with its reason.
 | `ledgm size PANEL.toml --out build/buf32 --study` | the same for a point that misses a relation: the refusal is printed and listed in sizes.json, and the build is written so that the benches can measure it. `make size` uses it, because the sized point misses the offset and latch relations |
 | `ledgm trim build/buf32 --rrouting 0.3k,1.05k,1.8k --corner tt` | the charge bench's trim search through `signoff sim` at the corners named (a process name stands for each of its corners); the code of each line and the spread, printed and in `build/buf32/trim.json`, and `--schematic` runs it on the schematic even where there is a layout |
 | `ledgm bench build/buf32 --benches mc,rout --corners tt,ss --mc 20` | the benches through `signoff sim`; per corner and supply the range of each figure, the mean, sigma and abs(mean) + 3 sigma of each sampled figure with the samples past 100 mV, and the closed-loop output impedance beside the paper's 1/gm + R_GD, in `build/buf32/bench/characterisation.md` |
-| `ledgm latch build/buf32 --corner tt` | the mc bench's step at code 31 without mismatch through `signoff sim`, at the supplies of the latch rows; each run's `error_rise_mv` and `error_fall_mv` against those rows, and exit 1 where one misses, and `--schematic` runs it on the schematic even where there is a layout |
-| `ledgm signoff buf32` | `signoff run signoff/buf32.toml`, with the spec rows on the schematic |
+| `ledgm latch build/buf32 --corner tt` | the latch bench's step at code 31 without mismatch through `signoff sim`, by default at the supplies of the latch rows; each run's `error_rise_mv` and `error_fall_mv` as a table. It judges nothing, and exits 2 where a run fails or a figure can't be read. `--schematic` runs it on the schematic even where there is a layout |
+| `ledgm signoff buf32` | `signoff run signoff/buf32.toml`, with the spec rows on buf32's extracted netlist |
 
 `make trim` writes the trim codes at tt, and `make bench` the mismatch picture into
-doc/mismatch_buf32.md (the mc bench, 20 samples, tt, ss_hot, ff_cold and sf_hot, both supplies).
+doc/mismatch_buf32.md (the mc and latch benches, 20 samples, tt, ss_hot, ff_cold and sf_hot, both
+supplies).
 `make bench-signoff` times a whole `signoff run` with its ngspice runs into doc/benchmarks.md,
 `make bench-tables` does the same for a full `ledgm tables` run, `make picture` renders
 buf32's layout into doc/layout_buf32.png, and
@@ -82,7 +88,7 @@ tests draw it through the Python API, which asks for the buffer only through
 (`ledgm.sizes.load`, `ledgm.sizes.load_build`,
 `ledgm.schematic.build`, `ledgm.layout.cells.build`, `ledgm.bank.measure`, `ledgm.tables.build`,
 `ledgm.tables.Lookup`, `ledgm.Panel`, `ledgm.size_buffer`, `ledgm.trim.trim`,
-`ledgm.characterise.characterise`, `ledgm.latch.check`).
+`ledgm.characterise.characterise`, `ledgm.latch.measure`).
 
 ## Specification
 
@@ -91,12 +97,14 @@ specification, made with `make lock` and never edited. `signoff/buf32.toml` name
 layouts and schematics, the benches, the planted faults and rows of the project's own:
 `rate_monotonic` fails where a rate of the trim search rises with the code, and `latch_rise` and
 `latch_fall` fail where a mismatch sample's output has not come back to its input four row times
-after the charge rows' step at code 31. The latch rows run in every mismatch sample, which CI can't
-afford for a planted fault, so the fault `boost_one_side` is caught by `ledgm latch` at tt. Its
+after the charge rows' step at code 31, which the latch bench runs. The latch rows run in every
+mismatch sample, which CI can't afford for a planted fault, so the fault `boost_one_side` runs
+`signoff sim` on the latch bench at tt, 4.75 V instead. Its
 `[vars]` entry `build` is the build folder that the benches, the netlist and the cells come from
 (`cells` is `$build`); `ledgm trim`, `ledgm bench` and `ledgm latch` set it to the folder they are given,
-and `--cells` takes the cells from another folder. The entry `buf32_layout` is empty, so the default
-run judges the spec rows on buf32's schematic: `make signoff` first runs signoff's drc, lvs and pex on
-buf32's layout (`-D buf32_layout=build/buf32/buf32.gds`), and `make bench-signoff-extracted` runs
-every row on the extracted netlist, which takes about an hour on 8 cores, more than CI may take
-(doc/layout_buf32.md). Design notes are in `doc/`.
+and `--cells` takes the cells from another folder. The entry `buf32_layout` names
+`$build/buf32.gds`, so every spec row is judged on buf32's extracted netlist with wiring capacitance;
+`-D buf32_layout=` leaves the layout out and judges the schematic. The extraction with wire
+resistance can't serve a whole run (signoff/pending), so `tests/test_extracted_figure.py` compares it
+with the run's figures at one point of each figure that wire resistance can move. Design notes are in
+`doc/`.

@@ -119,15 +119,13 @@ have a band of their own.
 
 ## Extraction
 
-The spec rows of buf32 are judged on its extracted netlist in `make bench-signoff-extracted`, which
-sets buf32's layout in signoff/buf32.toml (`-D buf32_layout=build/buf32/buf32.gds`). That whole run
-made 276 ngspice runs in 3546 s on 8 cores and 26849 s of CPU time (doc/benchmarks.md), against
-60 minutes for all of CI, so the run that CI makes (`make signoff`) leaves buf32's layout out and
-judges the rows on the schematic, after a run of signoff's drc, lvs and pex on the layout. The
-extraction has wiring capacitance only (`parasitics = "c"`, 4384 fF of wiring in buf32). With wire
-resistance (`parasitics = "rc"`) the netlist held 34343 resistors and 7490 capacitors, most of them
-on VDD and VSS, and one run of the dc bench at tt, 5.25 V took over 14 minutes of CPU time against
-46 s on the schematic (killed there). Both items are open in signoff/pending under ledgm:layout.
+The spec rows of buf32 are judged on its extracted netlist in CI's one `signoff run`
+(`make signoff`), which also checks drc, lvs and pex of every layout. The extraction has wiring
+capacitance only (`parasitics = "c"`, 4384 fF of wiring in buf32). With wire resistance
+(`parasitics = "rc"`) the netlist holds 31137 wire resistors, three quarters of them on VSS with
+values up to 9.1e14 Ohm, and no bench run finished within 20 minutes, so that item stands in
+signoff/pending under ledgm:layout:rc and `tests/test_extracted_figure.py` compares the two
+extractions at one point of each figure that wire resistance can move.
 
 | row | limit | schematic | extracted |
 | --- | --- | --- | --- |
@@ -147,19 +145,20 @@ on VDD and VSS, and one run of the dc bench at tt, 5.25 V took over 14 minutes o
 | latch_rise | 50 mV max, every sample | 36.9 | 996 (27 of 240 runs out), misses |
 | latch_fall | 50 mV max, every sample | 17.4 | 24.0 |
 
-The extracted figures come from the run above (2026-12-20, 22:09 UTC, on the layout before the 13
-narrow port pins were run out by 0.41 um to the top edge) and the schematic's from
-`make bench-signoff` (2026-12-20, 22:32 UTC). The latch and the code-31 offsets are far worse on the
-layout, and charge_rate misses by 0.02 points at sf_hot.
+The extracted figures come from `signoff run signoff/buf32.toml` of 2026-12-21 (build/signoff/buf32 of
+this layout with the decks of that day), the same figures as the first extracted run of 2026-12-20, and
+the schematic's from `make bench-signoff` of 2026-12-20, 22:32 UTC. The latch and the code-31 offsets are
+far worse on the layout, and charge_rate misses by 0.02 points at sf_hot.
 
-`tests/test_extracted_figure.py` compares dc_error at code 31, sf_hot, 5.25 V on the schematic and
-on both extractions. On the run of 2026-12-20 the schematic gave 4.630 mV, the "c" extraction
-1.860 mV and the "rc" extraction 1.851 mV. The difference to the schematic does not come from the
-wiring: the extracted netlist without its wiring capacitors gave 1.860 mV again, and with the
-parallel units of every device merged back into one device of their summed width it gave
+`tests/test_extracted_figure.py` reads the "c" figures from that run and simulates the rest. At code
+31, sf_hot, 5.25 V the schematic gives 4.630 mV, the "c" extraction 1.860 mV and the "rc"
+extraction 1.851 mV (run of 2026-12-21). The difference to the schematic does not come from the
+wiring: the extracted netlist without its wiring capacitors gives 1.860 mV again, and with the
+parallel units of every device merged back into one device of their summed width it gives
 4.636 mV, the schematic's figure. The sky130 models are binned by width, so a device drawn as two
-halves or as fingers is simulated with the parameters of its unit. Wire resistance moved the
-figure by 0.009 mV.
+halves or as fingers is simulated with the parameters of its unit. Wire resistance moves that figure
+by -0.009 mV and the code-0 charging rate through 1.8 kOhm by +0.003 and -0.000 points (rising,
+falling; sf_hot, 5.25 V), where the output carries its largest current.
 
 We expect the same cause behind the latch and the code-31 offsets, because the boost's ratioed
 devices are drawn with unequal finger widths (the share MFAU as two halves of two 10 um fingers

@@ -10,8 +10,9 @@ ledgm tables --devices nfet_g5v0d10v5,pfet_g5v0d10v5 --out build/gmid
 ```
 
 `make tables` runs the same. Options: `--corners tt,ss_hot` for a subset of the specification's corners,
-`--lengths 1,2` for a subset of the grid's lengths, `--jobs N` for the size of the worker pool (the number
-of cores by default), `--no-mismatch` to leave out the Pelgrom runs, and `--spec` for another limits file.
+`--lengths 1,2` for a subset of the grid's lengths, `--jobs N` for the size of the worker pool (by default
+one for each core that the command may run on, so two under `taskset -c 2,3`), `--no-mismatch` to leave
+out the Pelgrom runs, and `--spec` for another limits file.
 
 ## What is swept
 
