@@ -1,4 +1,6 @@
+import csv
 import json
+import math
 import os
 import subprocess
 from pathlib import Path
@@ -103,3 +105,41 @@ def signoff_run():
     if not (SIGNOFF_RUN / "report.json").is_file() or not spec.is_dir():
         raise FileNotFoundError(f"{SIGNOFF_RUN} holds no finished sign-off run; run make signoff (make test does)")
     return spec
+
+
+class RunFolderError(Exception):
+    pass
+
+
+VALUES_HEADER = "row,where,value,unit,netlist"
+
+
+def finite(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise RunFolderError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise RunFolderError(f"{where}: {text!r} is not finite")
+    return value
+
+
+def sign_off_values(path):
+    """values.csv of a sign-off run as [(row, where, value, unit, line number)] in the order printed. Every
+    line must hold five fields and a finite number, and every value must come from the extracted layout."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunFolderError(f"{path}: missing")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0] != VALUES_HEADER:
+        raise RunFolderError(f"{path}: the first line is not {VALUES_HEADER!r}")
+    found = []
+    for number, fields in enumerate(csv.reader(lines[1:]), start=2):
+        if len(fields) != 5:
+            raise RunFolderError(f"{path}:{number}: {len(fields)} fields in {fields!r}")
+        row, where, text, unit, netlist = fields
+        value = finite(text, f"{path}:{number}")
+        if netlist != "layout":
+            raise RunFolderError(f"{path}:{number}: {row} from the {netlist!r} netlist, not the extracted layout")
+        found.append((row, where, value, unit, number))
+    return found

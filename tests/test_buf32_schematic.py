@@ -1,6 +1,4 @@
-import csv
 import json
-import math
 import re
 import shutil
 import subprocess
@@ -10,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import VALUES_HEADER, RunFolderError, finite, sign_off_values
 from ledgm import corners, kit, sizing, stepmodel, trim
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -19,7 +18,7 @@ LIMITS = ROOT / "signoff" / "buf32.limits.toml"
 GMID = ROOT / "build" / "gmid"
 
 UNITS = {"dc_error": "mV", "iq": "uA", "pm_20p": "deg", "pm_220p": "deg"}
-HEADER = "row,where,value,unit,netlist"
+HEADER = VALUES_HEADER
 LOOP_CORNERS = ("ff_cold", "sf_hot")
 SUPPLIES = ("4.75", "5.25")
 
@@ -42,8 +41,8 @@ TRIM_LINES = (1800.0, 1050.0, 300.0)
 TOLERANCE = 1.0
 
 
-class ParseError(Exception):
-    pass
+# the shared reader of the sign-off run raises the same error as the readers here
+ParseError = RunFolderError
 
 
 def limit(row):
@@ -73,37 +72,15 @@ def dc_run(signoff_run):
 # reading what signoff leaves
 
 def read_values(path):
-    """values.csv as {(row, where): [value, ...]} in the order printed, for the rows of UNITS. Every line
-    must parse, and every value must come from the extracted layout."""
-    if not path.is_file():
-        raise ParseError(f"{path}: missing")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0] != HEADER:
-        raise ParseError(f"{path}: the first line is not {HEADER!r}")
+    """values.csv as {(row, where): [value, ...]} in the order printed, for the rows of UNITS."""
     found = {}
-    for number, fields in enumerate(csv.reader(lines[1:]), start=2):
-        if len(fields) != 5:
-            raise ParseError(f"{path}:{number}: {len(fields)} fields in {fields!r}")
-        row, where, text, unit, netlist = fields
-        value = number_from(text, f"{path}:{number}")
-        if netlist != "layout":
-            raise ParseError(f"{path}:{number}: netlist {netlist!r}, not the extracted layout")
+    for row, where, value, unit, number in sign_off_values(path):
         if row not in UNITS:
             continue
         if unit != UNITS[row]:
             raise ParseError(f"{path}:{number}: unit {unit!r} of row {row}, not {UNITS[row]!r}")
         found.setdefault((row, where), []).append(value)
     return found
-
-
-def number_from(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ParseError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise ParseError(f"{where}: {text!r} is not finite")
-    return value
 
 
 def read_log(path, figure):
@@ -121,7 +98,7 @@ def read_log(path, figure):
         match = re.fullmatch(rf"{figure}\s*=\s*(\S+)", text)
         if not match:
             raise ParseError(f"{path}:{number}: unparsed line {text!r}")
-        values.append(number_from(match.group(1), f"{path}:{number}"))
+        values.append(finite(match.group(1), f"{path}:{number}"))
     return values
 
 
@@ -321,7 +298,7 @@ def read_measures(path):
             match = re.fullmatch(rf"{name}\s*=\s*(\S+)", text)
             if not match or name in found:
                 raise ParseError(f"{path}:{number}: unparsed or repeated {text!r}")
-            found[name] = number_from(match.group(1), f"{path}:{number}")
+            found[name] = finite(match.group(1), f"{path}:{number}")
     missing = [name for name in MEASURES if name not in found]
     if missing:
         raise ParseError(f"{path}: no {', '.join(missing)}")

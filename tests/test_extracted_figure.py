@@ -1,7 +1,5 @@
 """buf32 with wire resistance ("rc") against the sign-off run on wiring capacitance ("c") at one point each."""
 
-import csv
-import math
 import os
 import re
 import shutil
@@ -12,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, VALUES_HEADER, RunFolderError, sign_off_values
 from ledgm import sim, trim
 
 CONFIG = ROOT / "signoff" / "buf32.toml"
@@ -20,7 +18,7 @@ RC_CONFIG = ROOT / "tests" / "cases" / "buf32_rc.toml"
 # The "c" figures come from make signoff's run (the signoff_run fixture). LEDGM_SIGNOFF_RUN names another
 # folder of the same shape instead, such as the --out of signoff sim signoff/buf32.toml charge dc.
 ELSEWHERE = "LEDGM_SIGNOFF_RUN"
-HEADER = "row,where,value,unit,netlist"
+HEADER = VALUES_HEADER
 
 DC_CORNER, DC_VDD, DC_CODE = "sf_hot", 5.25, 31
 
@@ -37,8 +35,8 @@ SAME_NETLIST_MV = 0.001
 MERGED_MV = 0.05
 
 
-class RunError(Exception):
-    pass
+# the shared reader of the sign-off run raises the same error as the readers here
+RunError = RunFolderError
 
 
 # reading the sign-off run
@@ -58,37 +56,14 @@ def run_folder(spec, bench, corner, vdd):
     return run
 
 
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise RunError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise RunError(f"{where}: {text!r} is not finite")
-    return value
-
-
 def table(spec, row):
-    """{where: [values in the order printed]} of one row in values.csv. Every line must have its five fields,
-    and the row's lines must hold numbers from the layout's extracted netlist."""
-    path = spec / "values.csv"
-    if not path.is_file():
-        raise RunError(f"{path}: missing")
-    lines = path.read_text().splitlines()
-    if not lines or lines[0] != HEADER:
-        raise RunError(f"{path}: the first line is not {HEADER!r}")
+    """{where: [values in the order printed]} of one row in values.csv."""
     found = {}
-    for count, fields in enumerate(csv.reader(lines[1:]), start=2):
-        if len(fields) != 5:
-            raise RunError(f"{path}:{count}: {len(fields)} fields in {fields!r}")
-        name, where, text, _, netlist = fields
-        if name != row:
-            continue
-        if netlist != "layout":
-            raise RunError(f"{path}:{count}: {row} from the {netlist!r} netlist, not the layout's")
-        found.setdefault(where, []).append(number(text, f"{path}:{count}"))
+    for name, where, value, _, _ in sign_off_values(spec / "values.csv"):
+        if name == row:
+            found.setdefault(where, []).append(value)
     if not found:
-        raise RunError(f"{path}: no row {row}")
+        raise RunError(f"{spec / 'values.csv'}: no row {row}")
     return found
 
 
