@@ -36,8 +36,9 @@ the charging rates of both panels into `build/panel` and the trim codes at tt in
 `build/buf32/trim.json`. Each step is a file target, so a second `make` or `make test` does not
 size, draw or sign off again unless a source changed. `make test` needs the sign-off run and the
 trim codes, because the tests that compare a figure with a simulation read that run's folders in
-`build/signoff/buf32` instead of simulating again. On 8 cores the whole of it takes about an hour;
-doc/benchmarks.md has the times of each stage.
+`build/signoff/buf32` instead of simulating again. `.ci/run` on a clean clone took 98 minutes on 8
+cores (2026-12-21); on 2 cores its CPU time alone comes to about 5 hours, past CI's limit of 120
+minutes. doc/benchmarks.md has the times of each stage.
 
 ## Tools the project needs
 
