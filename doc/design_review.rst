@@ -205,9 +205,10 @@ The figures come from the runs named in doc/sizing_buf32.md and doc/benchmarks.m
      - ``.ci/run`` on clean clones, timed stage by stage (doc/benchmarks.md, CI). Before the change
        (40aaa92, rows on the schematic): 11158 s of wall time and 19780 s of CPU time under
        ``taskset -c 0,1``. After it (a0dd16c, rows on the extracted netlist): 5891 s and 35956 s
-       of CPU time on 8 cores; under ``taskset -c 0,1`` it was stopped at 100 minutes in the sign-off
-       stage with 22 of the spec run's 528 runs ended. Both targets are missed: 98 minutes against 45 on 8
-       cores, and on 2 cores the CPU time alone comes to 300 minutes, past CI's limit of 120. The
+       of CPU time on 8 cores; under ``taskset -c 0,1`` it was stopped at 100 minutes in the
+       sign-off stage with 22 of the spec run's 528 runs ended. Both targets are missed: 98 minutes
+       against 45 on 8 cores, and on 2 cores the CPU time alone comes to 300 minutes, past CI's
+       limit of 120. The
        rows run on "c" in CI's one sign-off run, and ``tests/test_extracted_figure.py`` holds "rc"
        within 0.02 points of the code-0 charging rate and 0.05 mV of the code-31 dc error; the
        whole run on "rc" is a 'tool:' row in signoff/pending. The faults run at one corner and
