@@ -10,7 +10,7 @@ TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 SPEC = corners.SPEC
 # the project's own rows stand beside the locked include in the sign-off configuration
 CONFIG = Path("signoff/buf32.toml")
-DECKS = ("dc", "loop", "charge", "mc", "latch", "rout")
+DECKS = ("dc", "loop", "charge", "mc", "latch", "rout", "sweep")
 BITS = 5
 # figures that a bench prints for characterisation only; no row judges them
 UNJUDGED = {"rout": ("rout_ohm", "rout_dc_ohm")}
@@ -39,6 +39,12 @@ def _sweep(about):
 def _start(about):
     sweep = _sweep(about)
     return sweep and sweep.split()[0]
+
+
+def _span(about):
+    """End less start of the sweep, in V."""
+    sweep = _sweep(about)
+    return sweep and _number(float(sweep.split()[1]) - float(sweep.split()[0]))
 
 
 def _levels(about):
@@ -108,6 +114,7 @@ def _farads(about):
 READERS = {
     "sweep": (_sweep, "a sweep 'Vin from A to B V in S V steps'"),
     "start": (_start, "a sweep 'Vin from A to B V in S V steps'"),
+    "span": (_span, "a sweep 'Vin from A to B V in S V steps'"),
     "levels": (_levels, "input levels 'at Vin A, B and C V'"),
     "ohms": (_ohms, "a load 'C pF on the output' or 'R kOhm in series with C pF on the output'"),
     "farads": (_farads, "a load 'C pF on the output' or 'R kOhm in series with C pF on the output'"),

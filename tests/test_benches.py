@@ -15,7 +15,8 @@ FIGURES = {"dc": ["error_mv", "iq_ua"], "loop": ["pm_20p_deg", "pm_220p_deg"],
            "mc": [f"offset_{level}_code{code}_mv" for code in (0, 31) for level in ("low", "mid", "high")]
            + ["offset_trimmed_mv"]}
 # figures of the project's own rows and characterisation figures, which the locked file does not hold
-OWN = {"charge": ["rate_monotonic"], "latch": ["error_rise_mv", "error_fall_mv"], "rout": ["rout_dc_ohm", "rout_ohm"]}
+OWN = {"charge": ["rate_monotonic"], "latch": ["error_rise_mv", "error_fall_mv"], "rout": ["rout_dc_ohm", "rout_ohm"],
+       "sweep": ["hysteresis_mv"]}
 
 # A behavioural buffer: gain GM * R1 with a pole at R1 C1 and an output resistance ROUT, so that the
 # loads move the phase margin. 10 uA in RQ at 5 V, and 0.05 uA more for each step of the code.
@@ -84,7 +85,7 @@ def decks(tmp_path):
 
 
 def test_decks_carry_every_figure(tmp_path, decks):
-    names = ["dc.sp", "loop.sp", "charge.sp", "mc.sp", "latch.sp", "rout.sp"]
+    names = ["dc.sp", "loop.sp", "charge.sp", "mc.sp", "latch.sp", "rout.sp", "sweep.sp"]
     assert [path.name for path in decks] == names
     assert sorted(path.name for path in (tmp_path / "decks").iterdir()) == sorted(names)
     locked = {row["figure"] for row in tomllib.loads(SPEC.read_text())["spec"]}
@@ -96,7 +97,7 @@ def test_decks_carry_every_figure(tmp_path, decks):
             assert f"{path.stem}.{figure}" in locked
             assert f"print {figure}\n" in text
         assert sorted(set(benches.PRINTED.findall(text))) == sorted(FIGURES.get(path.stem, []) + OWN.get(path.stem, []))
-    dc, loop, charge, mc, latch, rout = (path.read_text() for path in decks)
+    dc, loop, charge, mc, latch, rout, sweep = (path.read_text() for path in decks)
     assert "compose lines values 1800 1050 300\n" in charge and "RLOAD line cap 3000\n" in charge
     assert "VIN inp 0 pwl(0 0.3 100n 0.3 101n 4.3)\n" in charge and "let row_time = 3.6e-06\n" in charge
     assert "let low_v = 0.3\nlet high_v = 4.3\n" in charge and not re.search(r"^\s*reset\s*$", charge, re.M)
@@ -107,6 +108,7 @@ def test_decks_carry_every_figure(tmp_path, decks):
     assert "let low_v = 0.3\nlet step_v = 4.3 - low_v\nlet row_time = 3.6e-06\n" in latch
     assert "foreach vin 0.5 2.2 4.0\n" in rout
     assert "dc vin 0.2 4.3 0.1\n" in dc
+    assert "compose sweep values 0.2 4.3 0.1\n" in sweep and "let code = 31\n" in sweep
     assert loop.count("foreach vin 0.2 2.2 4.3\n") == 2
     assert "alter rload 0.001\nalter cload 2e-11\n" in loop
     assert "alter rload 3000\nalter cload 2.2e-10\n" in loop

@@ -98,7 +98,8 @@ specification, made with `make lock` and never edited. `signoff/buf32.toml` name
 layouts and schematics, the benches, the planted faults and rows of the project's own:
 `rate_monotonic` fails where a rate of the trim search rises with the code, and `latch_rise` and
 `latch_fall` fail where a mismatch sample's output has not come back to its input four row times
-after the charge rows' step at code 31, which the latch bench runs. The latch rows run in every
+after the charge rows' step at code 31, which the latch bench runs, and `hysteresis` fails where the
+output at code 31 differs by more than 1 mV between a sweep of the input up and back down. The latch rows run in every
 mismatch sample, which CI can't afford for a planted fault, so the fault `boost_one_side` runs
 `signoff sim` on the latch bench at tt, 4.75 V instead. Its
 `[vars]` entry `build` is the build folder that the benches, the netlist and the cells come from

@@ -239,7 +239,7 @@ class-AB control are not in the model.
 `templates/*.sp` are rendered by `ledgm/benches.py`, which takes the sweep, the input levels, the
 codes, the routing lines and the loads from the `about` text of the rows they serve and refuses a
 template that prints a figure no row names. Besides the locked rows, `signoff/buf32.toml` holds
-rows of our own: `rate_monotonic`, `latch_rise` and `latch_fall` (below).
+rows of our own: `rate_monotonic`, `latch_rise`, `latch_fall` and `hysteresis` (below).
 
 - **dc**: unity gain, Vin from 0.2 to 4.3 V in 0.1 V steps, one sweep per code; it prints error_mv and
   iq_ua once per code.
@@ -265,18 +265,28 @@ rows of our own: `rate_monotonic`, `latch_rise` and `latch_fall` (below).
   0 where the higher code charged faster by more than 0.02 points. A flat rate needs no row of its
   own, since it leaves every short line at code 31 and spread_ratio at 1.
 - **mc**: one mismatch sample per run. The offsets at 0.5, 2.2 and 4.0 V at code 0 and code 31 are
-  operating points in unity gain. The offset trim then sets RGD1 - RGD2 = d, with d from -31 to 31
-  (the other bank at 0), at 2.2 V. The deck measures both ends and bisects on the sign of the offset,
-  so it assumes neither the direction of the trim nor that it crosses zero, and prints
-  offset_trimmed_mv for the better code of the pair at the sign change (or of the two ends, with a
-  line saying so, where the offset keeps its sign).
-  Between the offsets and the trim the same run takes the charge rows' 4 V step at code 31, from 0.3 V
-  up to 4.3 V and back, through the 1.8 kOhm line into 3 kOhm and 220 pF (the load hangs on OUT for the
-  whole deck and carries no dc current), and prints error_rise_mv and error_fall_mv, |Vout - Vin|
-  four row times (14.4 us) after each edge. Our rows `latch_rise` and `latch_fall` require at most
-  50 mV in every one of the 20 samples, at all six corners and both supplies: a healthy sample has
-  settled to its offset by then, and a sample whose boost holds itself on has not. The step shares the
-  mc run so that the models load once; it adds 1 to 2.5 s to a run of about 12 s.
+  operating points in unity gain, each solved from nothing. The offset trim then sets
+  RGD1 - RGD2 = d, with d from -31 to 31 (the other bank at 0), at 2.2 V: it starts from the code-0
+  point at 2.2 V, steps out in the direction in which the offset shrinks, doubling the step until the
+  sign changes, and bisects the last step. So it assumes neither the direction of the trim nor that
+  it crosses zero, and prints offset_trimmed_mv for the better code of the pair at the sign change (or
+  of the two ends, with a line saying so, where the offset keeps its sign). The 1.8 kOhm line and the
+  panel load hang on OUT, as in the latch bench, and carry no dc current.
+- **latch**: one mismatch sample per run, the charge rows' 4 V step at code 31, from 0.3 V up to 4.3 V
+  and back, through the 1.8 kOhm line into 3 kOhm and 220 pF. It prints error_rise_mv and
+  error_fall_mv, |Vout - Vin| four row times (14.4 us) after each edge. Our rows `latch_rise` and
+  `latch_fall` require at most 50 mV in every one of the 20 samples, at all six corners and both
+  supplies: a healthy sample has settled to its offset by then, and a sample whose boost holds itself
+  on has not. It is a bench of its own so that the fault `boost_one_side` can run it at one corner.
+- **sweep** (our row `hysteresis`): unity gain at code 31, Vin from 0.2 to 4.3 V and back down in
+  0.1 V steps as one dc sweep of a triangle source, so that every point, the turn included, starts
+  from the solution of the point before. It prints hysteresis_mv, the largest difference of Vout
+  between the way up and the way down at one input, which must stay at or below 1 mV at all six
+  corners and both supplies. A boost that holds itself on shows as such a difference on one way only,
+  where an operating point solved from nothing can land on either solution. A sweep that stops early,
+  or whose points on the two ways are not at the same input, prints no figure, so the row is not
+  measured. On the extracted netlist without mismatch it read at most 0.00049 mV (sf_hot, 5.25 V)
+  in a `signoff sim signoff/buf32.toml sweep` run of 2026-12-21 on commit 285e84d's layout.
 - **rout**: characterisation only, so `signoff run` leaves it out. A 1 A ac current into OUT in unity
   gain gives the closed-loop output impedance at 1 Hz (rout_dc_ohm) and at the frequency where the
   longest line's panel load settles, 1 / (2 pi (1.8 kOhm + 3 kOhm) 220 pF) = 150.7 kHz (rout_ohm), at
