@@ -138,6 +138,11 @@ Tried and left out, each because it changed a figure or cost more than it saved:
 - The latch transient with a 200 ns step instead of 50 ns: error_fall_mv moved by up to 0.7 mV.
 - KLU: one operating point took 65 s against 41 s.
 
+The sweep bench (commit a712627, the hysteresis row) adds 12 runs to the spec run: `taskset -c 0,1
+signoff sim signoff/buf32.toml sweep -j 2` took 65 s of wall time and 114 s of CPU time on
+2026-12-21, buf32's extraction included, and its runs 7 to 11 s each (106 s together), since every
+point after the first starts from the point before.
+
 Where the time goes now: every operating point that ngspice solves from nothing takes about 1850
 iterations of gmin stepping, 3 to 4 s on the extracted netlist (310 transistors), and ngspice's ac
 analysis always starts from nothing, so the loop bench's 192 margins cost 192 such points a run. Loading

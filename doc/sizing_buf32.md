@@ -285,8 +285,9 @@ rows of our own: `rate_monotonic`, `latch_rise`, `latch_fall` and `hysteresis` (
   corners and both supplies. A boost that holds itself on shows as such a difference on one way only,
   where an operating point solved from nothing can land on either solution. A sweep that stops early,
   or whose points on the two ways are not at the same input, prints no figure, so the row is not
-  measured. On the extracted netlist without mismatch it read at most 0.00049 mV (sf_hot, 5.25 V)
-  in a `signoff sim signoff/buf32.toml sweep` run of 2026-12-21 on commit 285e84d's layout.
+  measured. On buf32's extracted netlist without mismatch it read 0.00002 to 0.00049 mV (the most
+  at sf_hot, 5.25 V) in a run of `signoff sim signoff/buf32.toml sweep` on 2026-12-21, on the layout
+  of commit a712627.
 - **rout**: characterisation only, so `signoff run` leaves it out. A 1 A ac current into OUT in unity
   gain gives the closed-loop output impedance at 1 Hz (rout_dc_ohm) and at the frequency where the
   longest line's panel load settles, 1 / (2 pi (1.8 kOhm + 3 kOhm) 220 pF) = 150.7 kHz (rout_ohm), at
