@@ -77,6 +77,8 @@ supplies).
 `make bench-tables` does the same for a full `ledgm tables` run, `make picture` renders
 buf32's layout into doc/layout_buf32.png, and
 `make tables-accuracy` compares the lookup with direct operating points into doc/tables.md.
+`python -m ledgm.split build/buf32` judges two readings of the input pairs' current split for the
+slew boost's detector at every corner and prints the table that doc/sizing_buf32.md records.
 The sizes file holds the device sizes. `ledgm size` writes it as `build/buf32/sizes.json`, and
 `ledgm schematic` and `ledgm layout` take that build folder and write the cells' schematics,
 netlists and GDS into it, so that signoff finds the cells beside `buf32.spice`. The folder's
@@ -89,7 +91,7 @@ tests draw it through the Python API, which asks for the buffer only through
 (`ledgm.sizes.load`, `ledgm.sizes.load_build`,
 `ledgm.schematic.build`, `ledgm.layout.cells.build`, `ledgm.bank.measure`, `ledgm.tables.build`,
 `ledgm.tables.Lookup`, `ledgm.Panel`, `ledgm.size_buffer`, `ledgm.trim.trim`,
-`ledgm.characterise.characterise`, `ledgm.latch.measure`).
+`ledgm.characterise.characterise`, `ledgm.latch.measure`, `ledgm.split.judge`).
 
 ## Specification
 

@@ -234,6 +234,66 @@ it now models two 28 um units in R0 and 33 at code 31, and its test against a tr
 schematic at code 0 (`tests/test_buf32_schematic.py`) runs on the new netlist. The mirror and the
 class-AB control are not in the model.
 
+### Reading the pairs' split
+
+The structure of "The boost follows the pair" (architecture) starts the boost when one side of an input
+pair carries k times the current of the other, and design review R18 rules out a sense finger whose
+current leaves the summing stage. Two readings remain, and `ledgm/split.py` judges both at the sized
+point and every corner, from the gm/ID tables, the Pelgrom coefficients and the bank at each corner,
+before either is drawn:
+
+- **returned**: a sense finger beside each input device (one in eight of its current), whose current a
+  diode reads and two mirrors, one of each type, return to the device's own summing node. What the two
+  sides' returned copies differ by is a static current error of the summing stage through the whole
+  1/Gm(31), and the returned current lags behind the mirrors' pole.
+- **gate-source**: a differential difference pair compares INP - INN with the difference of the pair's
+  source nodes (S1 - S2 of the N pair, S3 - S4 of the P pair), each source lifted by a follower of the
+  other type so that both of its pairs sit near the input's level. Its gates take no current from the
+  summing stage, so it adds no offset term; its own offset moves the split at which the boost starts.
+  Its devices run at the pair's current density, so that the split it reads tracks the pair's over
+  temperature (the V_GS difference of a 4 to 1 split runs from 58.8 mV at the cold corners to 90.6 mV
+  at the hot ones).
+
+The table below was written by `python -m ledgm.split build/buf32` on 2026-12-21, on the point that
+`make size` writes at commit 6341347 (the same sizes.json as CI's build of that commit). "Range left" is how far the reading still works beyond the pair's own end of
+the input range at code 31 (negative where the reading stops first), with the bodies' effect left out.
+
+| corner, pair | returned: term at code 31 (mV, 1 sigma) | returned: pole (kHz) | returned: copy area for 0.5 mV (um2) | split k in V_GS (mV) | gate-source: 1 sigma (mV) | gate-source: split at -4 / +4 sigma | (k - 1) / (k + 1) at -4 sigma | gate-source: range left (V) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt, n | 1.81 | 295 | 2610 | 75.8 | 3.82 | 3.03 / 5.27 | 0.50 | +0.24 |
+| tt, p | 1.82 | 207 | 2662 | 75.7 | 4.34 | 2.90 / 5.54 | 0.49 | -0.06 |
+| ss_hot, n | 1.80 | 255 | 2604 | 90.6 | 3.82 | 3.17 / 5.04 | 0.52 | +0.29 |
+| ss_hot, p | 1.81 | 179 | 2615 | 88.1 | 4.34 | 3.03 / 5.28 | 0.50 | -0.04 |
+| ss_cold, n | 2.28 | 356 | 4168 | 58.8 | 3.82 | 2.80 / 5.70 | 0.47 | +0.26 |
+| ss_cold, p | 2.33 | 260 | 4343 | 62.4 | 4.34 | 2.70 / 5.97 | 0.46 | -0.07 |
+| ff_cold, n | 1.84 | 357 | 2722 | 58.8 | 3.82 | 2.80 / 5.70 | 0.47 | +0.19 |
+| ff_cold, p | 1.89 | 259 | 2857 | 62.1 | 4.34 | 2.70 / 5.97 | 0.46 | -0.08 |
+| sf_hot, n | 1.65 | 254 | 2168 | 90.6 | 3.82 | 3.17 / 5.03 | 0.52 | +0.25 |
+| sf_hot, p | 1.65 | 179 | 2177 | 88.1 | 4.34 | 3.03 / 5.28 | 0.50 | -0.19 |
+| fs_cold, n | 2.08 | 358 | 3464 | 58.8 | 3.82 | 2.80 / 5.70 | 0.47 | +0.24 |
+| fs_cold, p | 2.13 | 260 | 3616 | 62.1 | 4.34 | 2.70 / 5.97 | 0.46 | +0.06 |
+
+Worst: returned term at ss_cold, p pair; returned pole at sf_hot, p pair; gate-source share at fs_cold, p pair; gate-source range at sf_hot, p pair
+Sizes: k = 4, sense fraction 0.125, copies 12.5/16 um, difference pair 20/4 um at 0.25 uA a tail, followers 20/4 um at 0.1 uA.
+
+The returned reading adds 1.65 to 2.33 mV (1 sigma) at code 31 with copies of 200 um2 each, nearly the
+whole static budget at code 31 (2.1 to 2.3 mV sigma, design review R19), and 0.5 mV would need 2200 to
+4300 um2 in each of the sixteen copy devices, more than buf32's whole area. Its mirrors' pole, 179 to
+358 kHz at these sizes and lower at larger ones, lies below the loop's unity-gain frequency, so an
+eighth of Gm would arrive late, as a doublet in every step. The gate-source reading has neither cost:
+1 sigma of 3.8 to 4.3 mV at 80 um2 a device puts the start of the boost between splits of 2.7 and 6.0
+at 4 sigma, so (k - 1)/(k + 1) stays at or above 0.46 against the latch criterion's 0.31 to 0.44 (design
+review, what the reviewer found sound); its sigma falls as 1/sqrt(area). The N pair's reading covers
+that pair's whole range at every corner (0.19 to 0.29 V to spare). The P pair's reading stops up to
+0.19 V (sf_hot) before the P pair does at the top of its range, where the N pair works and its reading
+starts the boost; a lower V_GS in the reading's devices or a larger V_GS in the followers closes that
+band, and the drawn structure settles it with the transient. Its cost is quiescent current: two tails
+and two followers a pair, 1.4 uA in all at the sizes above.
+
+**Choice: the gate-source reading.** It is the one reading that adds nothing to the static offset at
+code 31 and nothing to the step's small-signal path. The structure itself, the latch relation that
+follows it and the gate on the schematic are still to be built (issue 21).
+
 ## The benches
 
 `templates/*.sp` are rendered by `ledgm/benches.py`, which takes the sweep, the input levels, the
