@@ -1,8 +1,8 @@
 """Readings of the input pairs' current split, judged in the relations before either is drawn.
 
-The structure of "The boost follows the pair" (architecture) starts the boost when one side of an input
-pair carries k times the current of the other, and its detector must read that split without taking
-current from the summing stage (design review R18). Two readings are judged here at every corner:
+The structure of "The boost follows the pair" (ledgm architecture) starts the boost when one side of an
+input pair carries k times the current of the other, and its detector must read that split without
+taking current from the summing stage (Design review of the buffer plan, R18). Two readings are judged here at every corner:
 
 - returned: a sense finger beside each input device, on its gate and source, whose current a diode
   reads and a mirror of each type returns to the device's own summing node. The two sides' returned
@@ -39,10 +39,10 @@ class Candidates:
     k: float = 4.0                  # split at which the boost starts
     sense_fraction: float = 0.125   # one finger in eight
     copy: tuple = (12.5, 16.0)      # each device of the returning mirrors
-    dda: tuple = (20.0, 4.0)        # each input device of the difference pair, of the pair's type
-    follower: tuple = (20.0, 4.0)   # each source follower, of the other type
+    dda: tuple = (40.0, 4.0)        # each input device of the difference pair, of the pair's type
+    follower: tuple = (10.0, 16.0)  # each source follower, of the other type
     i_dda: float = 0.25             # each tail of the difference pair
-    i_follower: float = 0.1         # each follower
+    i_follower: float = 0.2         # each follower
 
 
 def split_voltage(lookup, device, total_a, k):

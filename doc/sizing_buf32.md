@@ -236,8 +236,9 @@ class-AB control are not in the model.
 
 ### Reading the pairs' split
 
-The structure of "The boost follows the pair" (architecture) starts the boost when one side of an input
-pair carries k times the current of the other, and design review R18 rules out a sense finger whose
+The structure of "The boost follows the pair" (ledgm architecture, "Offset and latch at code 31") starts
+the boost when one side of an input pair carries k times the current of the other, and R18 of the
+Design review of the buffer plan rules out a sense finger whose
 current leaves the summing stage. Two readings remain, and `ledgm/split.py` judges both at the sized
 point and every corner, from the gm/ID tables, the Pelgrom coefficients and the bank at each corner,
 before either is drawn:
@@ -260,35 +261,37 @@ the input range at code 31 (negative where the reading stops first), with the bo
 
 | corner, pair | returned: term at code 31 (mV, 1 sigma) | returned: pole (kHz) | returned: copy area for 0.5 mV (um2) | split k in V_GS (mV) | gate-source: 1 sigma (mV) | gate-source: split at -4 / +4 sigma | (k - 1) / (k + 1) at -4 sigma | gate-source: range left (V) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt, n | 1.81 | 295 | 2610 | 75.8 | 3.82 | 3.03 / 5.27 | 0.50 | +0.24 |
-| tt, p | 1.82 | 207 | 2662 | 75.7 | 4.34 | 2.90 / 5.54 | 0.49 | -0.06 |
-| ss_hot, n | 1.80 | 255 | 2604 | 90.6 | 3.82 | 3.17 / 5.04 | 0.52 | +0.29 |
-| ss_hot, p | 1.81 | 179 | 2615 | 88.1 | 4.34 | 3.03 / 5.28 | 0.50 | -0.04 |
-| ss_cold, n | 2.28 | 356 | 4168 | 58.8 | 3.82 | 2.80 / 5.70 | 0.47 | +0.26 |
-| ss_cold, p | 2.33 | 260 | 4343 | 62.4 | 4.34 | 2.70 / 5.97 | 0.46 | -0.07 |
-| ff_cold, n | 1.84 | 357 | 2722 | 58.8 | 3.82 | 2.80 / 5.70 | 0.47 | +0.19 |
-| ff_cold, p | 1.89 | 259 | 2857 | 62.1 | 4.34 | 2.70 / 5.97 | 0.46 | -0.08 |
-| sf_hot, n | 1.65 | 254 | 2168 | 90.6 | 3.82 | 3.17 / 5.03 | 0.52 | +0.25 |
-| sf_hot, p | 1.65 | 179 | 2177 | 88.1 | 4.34 | 3.03 / 5.28 | 0.50 | -0.19 |
-| fs_cold, n | 2.08 | 358 | 3464 | 58.8 | 3.82 | 2.80 / 5.70 | 0.47 | +0.24 |
-| fs_cold, p | 2.13 | 260 | 3616 | 62.1 | 4.34 | 2.70 / 5.97 | 0.46 | +0.06 |
+| tt, n | 1.81 | 295 | 2610 | 75.8 | 2.70 | 3.29 / 4.86 | 0.53 | +0.28 |
+| tt, p | 1.82 | 207 | 2662 | 75.7 | 3.07 | 3.18 / 5.03 | 0.52 | +0.13 |
+| ss_hot, n | 1.80 | 255 | 2604 | 90.6 | 2.70 | 3.40 / 4.71 | 0.55 | +0.34 |
+| ss_hot, p | 1.81 | 179 | 2615 | 88.1 | 3.07 | 3.29 / 4.87 | 0.53 | +0.18 |
+| ss_cold, n | 2.28 | 356 | 4168 | 58.8 | 2.70 | 3.11 / 5.14 | 0.51 | +0.29 |
+| ss_cold, p | 2.33 | 260 | 4343 | 62.4 | 3.07 | 3.03 / 5.30 | 0.50 | +0.09 |
+| ff_cold, n | 1.84 | 357 | 2722 | 58.8 | 2.70 | 3.11 / 5.14 | 0.51 | +0.23 |
+| ff_cold, p | 1.89 | 259 | 2857 | 62.1 | 3.07 | 3.03 / 5.31 | 0.50 | +0.07 |
+| sf_hot, n | 1.65 | 254 | 2168 | 90.6 | 2.70 | 3.40 / 4.71 | 0.55 | +0.30 |
+| sf_hot, p | 1.65 | 179 | 2177 | 88.1 | 3.07 | 3.29 / 4.87 | 0.53 | +0.04 |
+| fs_cold, n | 2.08 | 358 | 3464 | 58.8 | 2.70 | 3.11 / 5.14 | 0.51 | +0.27 |
+| fs_cold, p | 2.13 | 260 | 3616 | 62.1 | 3.07 | 3.03 / 5.31 | 0.50 | +0.21 |
 
 Worst: returned term at ss_cold, p pair; returned pole at sf_hot, p pair; gate-source share at fs_cold, p pair; gate-source range at sf_hot, p pair
-Sizes: k = 4, sense fraction 0.125, copies 12.5/16 um, difference pair 20/4 um at 0.25 uA a tail, followers 20/4 um at 0.1 uA.
+Sizes: k = 4, sense fraction 0.125, copies 12.5/16 um, difference pair 40/4 um at 0.25 uA a tail, followers 10/16 um at 0.2 uA.
 
 The returned reading adds 1.65 to 2.33 mV (1 sigma) at code 31 with copies of 200 um2 each, nearly the
-whole static budget at code 31 (2.1 to 2.3 mV sigma, design review R19), and 0.5 mV would need 2200 to
+whole static budget at code 31 (2.1 to 2.3 mV sigma, R19 of the Design review of the buffer plan), and 0.5 mV would need 2200 to
 4300 um2 in each of the sixteen copy devices, more than buf32's whole area. Its mirrors' pole, 179 to
 358 kHz at these sizes and lower at larger ones, lies below the loop's unity-gain frequency, so an
 eighth of Gm would arrive late, as a doublet in every step. The gate-source reading has neither cost:
-1 sigma of 3.8 to 4.3 mV at 80 um2 a device puts the start of the boost between splits of 2.7 and 6.0
-at 4 sigma, so (k - 1)/(k + 1) stays at or above 0.46 against the latch criterion's 0.31 to 0.44 (design
-review, what the reviewer found sound); its sigma falls as 1/sqrt(area). The N pair's reading covers
-that pair's whole range at every corner (0.19 to 0.29 V to spare). The P pair's reading stops up to
-0.19 V (sf_hot) before the P pair does at the top of its range, where the N pair works and its reading
-starts the boost; a lower V_GS in the reading's devices or a larger V_GS in the followers closes that
-band, and the drawn structure settles it with the transient. Its cost is quiescent current: two tails
-and two followers a pair, 1.4 uA in all at the sizes above.
+1 sigma of 2.7 to 3.1 mV (input devices of 40/4 um, followers of 10/16 um) puts the start of the boost
+between splits of 3.0 and 5.3 at 4 sigma, so (k - 1)/(k + 1) stays at or above 0.50 against the latch
+criterion's 0.31 to 0.44 (what the reviewer found sound after R21 in the Design review of the buffer
+plan); its sigma falls as
+1/sqrt(area). The gate-source readings of both pairs cover their pair's whole range at code 31 at every corner, with 0.23 to
+0.34 V to spare on the N side and 0.04 to 0.21 V on the P side, the least at sf_hot. A first sizing
+with followers of 20/4 um at 0.1 uA and input devices of 20/4 um left the P reading stopping up to
+0.19 V before the P pair at sf_hot and (k - 1)/(k + 1) at 0.46; longer, narrower followers at 0.2 uA
+lift the sources further (runs of `ledgm.split.gate_source` with those sizes, 2026-12-21). Its cost is
+quiescent current: two tails of 0.25 uA and two followers of 0.2 uA a pair, 1.8 uA in all.
 
 **Choice: the gate-source reading.** It is the one reading that adds nothing to the static offset at
 code 31 and nothing to the step's small-signal path. The structure itself, the latch relation that
