@@ -10,8 +10,10 @@ taking current from the summing stage (Design review of the buffer plan, R18). T
   through the whole 1/Gm(31); and the returned current arrives behind the mirrors' pole.
 - gate-source: a differential difference pair compares INP - INN with the difference of the pair's
   source nodes (S1 - S2 for the N pair), each source lifted by a follower of the other type so that
-  both of its pairs sit near the input's level. Its gates take no current from the summing stage, so it
-  adds no offset term; its own offset moves the split at which the boost starts.
+  both of its pairs sit near the input's level, and each pair degenerated so that it stays linear up to
+  the input difference at which the main pair reaches the split at code 31. Its gates take no current
+  from the summing stage, so it adds no offset term; its own offset moves the split at which the boost
+  starts.
 
 `python -m ledgm.split BUILD` prints the table that doc/sizing_buf32.md records.
 """
@@ -113,21 +115,39 @@ def returned(point, lookups, passive, pelgrom, candidates):
     return found
 
 
-def gate_source(point, lookups, bank_31_ohm, pelgrom, candidates):
-    """The gate-source reading at one corner, for each pair: 1 sigma of its reading (mV), the splits at
-    which the boost starts at -4 and +4 sigma, the split's share (k - 1) / (k + 1) at -4 sigma, and how far
-    below the pair's own limit of the input range the reading still works (V, negative where it stops
-    first; bodies at their source, and the same at either supply, since each limit is counted from the
-    rail its pair's tail sits on)."""
+def gate_source(point, lookups, bank_31_ohm, pelgrom, candidates, threshold_v, r_unit_ratio=1.0):
+    """The gate-source reading at one corner, for each pair.
+
+    Each of the difference pair's two pairs sees a large input during a step (INP - INN, and S1 - S2 less
+    the split's V_GS difference), and the pair reads the split only while neither is fully steered, so
+    each is degenerated to stay linear up to the input difference at which the main pair reaches the
+    split at code 31: R_d = that difference / i_dda on each side. The reading's threshold is then a
+    voltage, threshold_v at tt, which follows R_d's corner (r_unit_ratio, the corner's unit over tt's)
+    rather than the pair's n U_T, so the split at which the boost starts moves with temperature.
+
+    Figures: 1 sigma of the reading (mV; input devices, followers and R_d), the split at which the boost
+    starts and at -4 and +4 sigma, the share (k - 1) / (k + 1) at -4 sigma, the input difference at the
+    split at code 31 (mV), R_d (kOhm) and its area in the bank's resistor (um2 each), and how far below the
+    pair's own limit of the input range the reading still works (V, negative where it stops first;
+    bodies at their source, and the same at either supply, since each limit is counted from the rail its
+    pair's tail sits on)."""
     found = {}
     total = point.i_tail * 1e-6
     for kind in ("n", "p"):
         width, length = point.pair_n if kind == "n" else point.pair_p
         pair = buffer.Device(width, length)
         dda, follower = buffer.Device(*candidates.dda), buffer.Device(*candidates.follower)
+        split_v = split_voltage(lookups[kind], pair, total, candidates.k)
+        swing = split_v + total * (candidates.k - 1) / (candidates.k + 1) * bank_31_ohm
+        degeneration = swing / (candidates.i_dda * 1e-6)
+        units = degeneration / (bank_31_ohm / (point.r0_units + 31))
+        area = units * point.bank_width * point.unit_length
+        sigma_r = pelgrom["res_high_po"] / 100 / math.sqrt(area)
         sigma = math.sqrt(4 * _sigma_vt(dda, _a_vt(pelgrom, kind)) ** 2
-                          + 2 * _sigma_vt(follower, _a_vt(pelgrom, OTHER[kind])) ** 2)
-        threshold = split_voltage(lookups[kind], pair, total, candidates.k)
+                          + 2 * _sigma_vt(follower, _a_vt(pelgrom, OTHER[kind])) ** 2
+                          + (candidates.i_dda * 1e-6 * degeneration * sigma_r) ** 2)
+        threshold = threshold_v * r_unit_ratio
+        start = split_at(lookups[kind], pair, total, threshold)
         low = split_at(lookups[kind], pair, total, threshold - SIGMAS * sigma)
         high = split_at(lookups[kind], pair, total, threshold + SIGMAS * sigma)
         # the input level, counted from the rail the pair's tail sits on, below which each stops
@@ -136,9 +156,11 @@ def gate_source(point, lookups, bank_31_ohm, pelgrom, candidates):
         v_follower = _vgs_at(lookups[OTHER[kind]], follower, candidates.i_follower * 1e-6)
         drop = total / 2 * bank_31_ohm
         pair_end = v_pair + HEAD + drop
-        reading_end = max(v_dda + HEAD, v_pair + v_dda + HEAD - v_follower)
-        found[kind] = {"sigma_mv": sigma * 1e3, "threshold_mv": threshold * 1e3, "k_low": low, "k_high": high,
-                       "share_low": None if low is None else (low - 1) / (low + 1),
+        # the degeneration drops i_dda / 2 x R_d at balance under each input device of the reading
+        reading_end = max(v_dda + HEAD, v_pair + v_dda + HEAD - v_follower) + candidates.i_dda * 0.5e-6 * degeneration
+        found[kind] = {"sigma_mv": sigma * 1e3, "threshold_mv": split_v * 1e3, "k_start": start, "k_low": low,
+                       "k_high": high, "share_low": None if low is None else (low - 1) / (low + 1),
+                       "swing_mv": swing * 1e3, "degeneration_kohm": degeneration / 1e3, "degeneration_um2": area,
                        "range_margin_v": pair_end - reading_end}
     return found
 
@@ -146,12 +168,17 @@ def gate_source(point, lookups, bank_31_ohm, pelgrom, candidates):
 def judge(point, lookups_at, passives_at, pelgrom, candidates=Candidates()):
     """Both readings at every corner given, and the worst of each: {corner: {...}}, worsts."""
     _coefficients(pelgrom)
+    if "tt" not in lookups_at or "tt" not in passives_at:
+        raise SizingError("the reading's threshold is set at tt, which is not among the corners given")
+    pair = buffer.Device(*point.pair_n)
+    threshold = split_voltage(lookups_at["tt"]["n"], pair, point.i_tail * 1e-6, candidates.k)
     rows = {}
     for corner, lookups in lookups_at.items():
         passive = passives_at[corner]
         bank = bank_ohms(point, passive, 31)
+        ratio = passive["r_unit"] / passives_at["tt"]["r_unit"]
         rows[corner] = {"returned": returned(point, lookups, passive, pelgrom, candidates),
-                        "gate_source": gate_source(point, lookups, bank, pelgrom, candidates)}
+                        "gate_source": gate_source(point, lookups, bank, pelgrom, candidates, threshold, ratio)}
     return rows, pick_worsts(rows)
 
 
@@ -174,21 +201,23 @@ def _share(entry):
 
 def table(rows, worsts, candidates):
     lines = ["| corner, pair | returned: term at code 31 (mV, 1 sigma) | returned: pole (kHz) | returned: copy area "
-             "for 0.5 mV (um2) | split k in V_GS (mV) | gate-source: 1 sigma (mV) | gate-source: split at -4 / +4 sigma | "
+             "for 0.5 mV (um2) | split k in V_GS (mV) | input at the split, code 31 (mV) | gate-source: R_d (kOhm, "
+             "um2) | gate-source: 1 sigma (mV) | gate-source: split at the start, -4 / +4 sigma | "
              "(k - 1) / (k + 1) at -4 sigma | gate-source: range left (V) |",
-             "| --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
+             "| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |"]
     for corner, row in rows.items():
         for kind in ("n", "p"):
             back, gate = row["returned"][kind], row["gate_source"][kind]
-            split = " / ".join("none" if value is None else f"{value:.2f}" for value in (gate["k_low"], gate["k_high"]))
+            split = " / ".join("none" if value is None else f"{value:.2f}"
+                               for value in (gate["k_low"], gate["k_high"]))
             share = "none" if gate["share_low"] is None else f"{gate['share_low']:.2f}"
             lines.append(f"| {corner}, {kind} | {back['term_mv']:.2f} | {back['pole_hz'] / 1e3:.0f} | "
-                         f"{back['area_for_half_mv_um2']:.0f} | {gate['threshold_mv']:.1f} | {gate['sigma_mv']:.2f} | "
-                         f"{split} | {share} | "
-                         f"{gate['range_margin_v']:+.2f} |")
+                         f"{back['area_for_half_mv_um2']:.0f} | {gate['threshold_mv']:.1f} | {gate['swing_mv']:.0f} | "
+                         f"{gate['degeneration_kohm']:.0f}, {gate['degeneration_um2']:.0f} | {gate['sigma_mv']:.2f} | "
+                         f"{gate['k_start']:.2f}, {split} | {share} | {gate['range_margin_v']:+.2f} |")
     lines.append("")
     lines.append("Worst: " + "; ".join(f"{name} at {corner}, {kind} pair" for name, (corner, kind) in worsts.items()))
-    lines.append(f"Sizes: k = {candidates.k:g}, sense fraction {candidates.sense_fraction:g}, copies "
+    lines.append(f"Sizes: k = {candidates.k:g} at tt, sense fraction {candidates.sense_fraction:g}, copies "
                  f"{candidates.copy[0]:g}/{candidates.copy[1]:g} um, difference pair {candidates.dda[0]:g}/"
                  f"{candidates.dda[1]:g} um at {candidates.i_dda:g} uA a tail, followers {candidates.follower[0]:g}/"
                  f"{candidates.follower[1]:g} um at {candidates.i_follower:g} uA.")

@@ -86,24 +86,43 @@ def test_returned_term_by_hand(sized):
     assert found["area_for_half_mv_um2"] == pytest.approx(w * l * (hand / 0.5) ** 2, rel=0.05)
 
 
-def test_gate_source_sigma_by_hand(sized):
+def test_gate_source_by_hand(sized):
     point, lookups_at, passives_at, pelgrom = sized
     candidates = split.Candidates()
-    found = split.gate_source(point, lookups_at["tt"], bank_ohms(point, passives_at["tt"], 31), pelgrom, candidates)
-    # two pairs of input devices and two followers of the other type
+    lookups, bank = lookups_at["tt"], bank_ohms(point, passives_at["tt"], 31)
+    pair = buffer.Device(*point.pair_n)
+    total = point.i_tail * 1e-6
+    threshold = split.split_voltage(lookups["n"], pair, total, candidates.k)
+    found = split.gate_source(point, lookups, bank, pelgrom, candidates, threshold)["n"]
+    # the input difference at the split at code 31: the split's V_GS difference and 3/5 of the tail
+    # through the bank; each side of the reading degenerated so that i_dda spans it
+    swing = threshold + total * 3 / 5 * bank
+    degeneration = swing / (candidates.i_dda * 1e-6)
+    area = degeneration / (bank / (point.r0_units + 31)) * point.bank_width * point.unit_length
+    assert found["swing_mv"] == pytest.approx(swing * 1e3, rel=1e-6)
+    assert found["degeneration_kohm"] == pytest.approx(degeneration / 1e3, rel=1e-6)
+    assert found["degeneration_um2"] == pytest.approx(area, rel=1e-6)
+    # two pairs of input devices, two followers of the other type, and the degeneration's resistors
     w, l = candidates.dda
     fw, fl = candidates.follower
     hand = math.sqrt(4 * (pelgrom["nfet_g5v0d10v5"] / math.sqrt(w * l)) ** 2
-                     + 2 * (pelgrom["pfet_g5v0d10v5"] / math.sqrt(fw * fl)) ** 2)
-    assert found["n"]["sigma_mv"] == pytest.approx(hand, rel=1e-6)
-    assert found["n"]["k_low"] < candidates.k < found["n"]["k_high"]
-    assert found["n"]["share_low"] == pytest.approx((found["n"]["k_low"] - 1) / (found["n"]["k_low"] + 1))
+                     + 2 * (pelgrom["pfet_g5v0d10v5"] / math.sqrt(fw * fl)) ** 2
+                     + (swing * 1e3 * pelgrom["res_high_po"] / 100 / math.sqrt(area)) ** 2)
+    assert found["sigma_mv"] == pytest.approx(hand, rel=1e-6)
+    # the threshold is set at tt, so the boost starts there at the split asked for
+    assert found["k_start"] == pytest.approx(candidates.k, rel=1e-3)
+    assert found["k_low"] < candidates.k < found["k_high"]
+    assert found["share_low"] == pytest.approx((found["k_low"] - 1) / (found["k_low"] + 1))
+    # a threshold set by a resistor 15 % lower at another corner starts the boost at a smaller split
+    lower = split.gate_source(point, lookups, bank, pelgrom, candidates, threshold, 0.85)["n"]
+    assert lower["k_start"] < found["k_start"]
 
 
 def row(term, pole, share, margin):
     figures = {"returned": {"term_mv": term, "pole_hz": pole, "area_for_half_mv_um2": 1.0},
-               "gate_source": {"sigma_mv": 1.0, "threshold_mv": 50.0, "k_low": 3.0, "k_high": 5.0,
-                               "share_low": share, "range_margin_v": margin}}
+               "gate_source": {"sigma_mv": 1.0, "threshold_mv": 50.0, "k_start": 4.0, "k_low": 3.0, "k_high": 5.0,
+                               "share_low": share, "swing_mv": 300.0, "degeneration_kohm": 1e3,
+                               "degeneration_um2": 1e3, "range_margin_v": margin}}
     return {"returned": {kind: figures["returned"] for kind in "np"},
             "gate_source": {kind: figures["gate_source"] for kind in "np"}}
 
@@ -115,6 +134,12 @@ def test_worsts_in_both_orders(order):
     picked = split.pick_worsts({name: rows[name] for name in order})
     assert picked["returned term"][0] == "a" and picked["returned pole"][0] == "b"
     assert picked["gate-source share"] == ("a", "p") and picked["gate-source range"][0] == "b"
+
+
+def test_the_threshold_needs_tt(sized):
+    point, lookups_at, passives_at, pelgrom = sized
+    with pytest.raises(SizingError, match="set at tt"):
+        split.judge(point, {"ss_cold": lookups_at["ss_cold"]}, passives_at, pelgrom)
 
 
 def test_a_missing_coefficient_stops_the_study(sized):
