@@ -15,6 +15,11 @@ taking current from the summing stage (Design review of the buffer plan, R18). T
   from the summing stage, so it adds no offset term; its own offset moves the split at which the boost
   starts.
 
+These are small-signal figures from the tables. A scratch transistor run of the gate-source reading
+over its whole swing (doc/sizing_buf32.md, "Reading the pairs' split") found what they leave out: with
+the input devices' bodies on the rail the split follows the sources' difference with weight 1 and the
+gates' with 1/n, and at code 31 the boosted pair's swing passes the degeneration's linear range.
+
 `python -m ledgm.split BUILD` prints the table that doc/sizing_buf32.md records.
 """
 

@@ -304,13 +304,38 @@ the P side. Variants run through `ledgm.split.gate_source` on 2026-12-21 (0.5 uA
 sigma: the best reached -0.00 V with (k - 1)/(k + 1) of 0.45. Its quiescent current is two tails of
 0.25 uA and two followers of 0.2 uA a pair, 1.8 uA in all.
 
-**Choice: the gate-source reading,** with degenerated difference pairs. It is the one reading that adds
-nothing to the static offset at code 31 and nothing to the step's small-signal path; its price is the
-degeneration's area and a thin range margin on the P side, which the drawn structure settles with the
-transient. A third reading is not judged yet: a replica pair whose gates and sources are both lifted by
-followers (four a pair) reads the split over the whole swing without degeneration, at the followers'
-mismatch and range. The structure itself, the latch relation that follows it and the gate on the
-schematic are still to be built (issue 21).
+A scratch transistor run then tested the gate-source reading over its whole swing, and it failed
+(2026-12-21, not kept: the schematic's inpair_n at tt, 4.75 V with the reading added inside it, ideal
+sources for its two tails of 0.25 uA and its followers' 0.2 uA, input devices of 40/4 um, followers of
+10/16 um, R_d of 1389 kOhm or 1 Ohm; INP at 3.0 V, INN swept from 2.0 to 4.0 V in 2 mV steps, the N
+pair's tail an ideal 1 or 5 uA; the reading's threshold taken where the split is 4 at code 0 and
+1 uA):
+
+| reading | code 0, 1 uA | code 0, 5 uA | code 31, 1 uA | code 31, 5 uA |
+| --- | --- | --- | --- | --- |
+| degenerated, bodies on VSS (as drawn today) | 4.01 | 2.90 | 2.08 | 1.54 and 1.27 (twice) |
+| degenerated, each body on its own source | 4.04 | 4.06 | 5.18 | never |
+| undegenerated, bodies on VSS | 4.01 | never | never | never |
+| undegenerated, each body on its own source | 4.04 | never | never | never |
+
+(split I1/I2 at which the reading crosses its threshold). Two effects the relations above leave out
+decide it. With the bodies on VSS a device in weak inversion follows exp(V_GB / (n U_T) - V_SB / U_T),
+so the split is (V_G1 - V_G2) / n - (V_S1 - V_S2) in units of U_T and not (V_GS1 - V_GS2) / n; at code 31
+the sources differ by hundreds of mV and the reading fires at a split of 2 or less. With each body on
+its source (a well of its own for each input device) the reading is right at code 0, but at code 31
+the pair's swing grows with its tail (about 1.4 V at 5 uA), past any degeneration that a reading of
+0.25 uA can carry, and the reading never fires. The boost's tails carry up to about 13 uA, so this is
+the case that matters.
+
+**No reading is chosen yet.** The gate-source reading as a difference pair is withdrawn for the two
+reasons above. The returned reading's costs scale with its sense fraction: by `ledgm.split.returned`
+(same point and date) its term at code 31 is 1.65 to 2.33 mV at one eighth, 0.85 to 1.23 mV at one
+sixteenth and 0.43 to 0.63 mV at one thirty-second, while its mirrors' pole falls from 179 to 358 kHz
+to 46 to 113 kHz, so a smaller fraction of Gm arrives later. A sense finger also carries the main
+device's body effect, which is what the gate-source reading misses. The next step is the returned
+reading at one thirty-second, with its late fraction of Gm judged by the charge bench's transient, and
+a reading from the same sense current that stays linear over the boosted swing. The structure itself,
+the latch relation that follows it and the gate on the schematic are still to be built (issue 21).
 
 ## The benches
 
