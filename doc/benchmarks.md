@@ -143,6 +143,27 @@ signoff sim signoff/buf32.toml sweep -j 2` took 65 s of wall time and 114 s of C
 2026-12-21, buf32's extraction included, and its runs 7 to 11 s each (106 s together), since every
 point after the first starts from the point before.
 
+With the sweep bench, the split study's module and their tests (commit b1ff197), a clean clone's
+`.ci/run` on 8 cores (2026-12-21 from 18:15 UTC; for about five minutes in its sign-off stage four
+short scratch ngspice runs at nice 10 ran beside it) took 5154 s of wall time, 1 h 26 min, and
+31979 s of CPU time, and ended green with SIGNOFF OPEN, 727 passed and 10 strict xfails:
+
+| stage | 8 cores, b1ff197 |
+| --- | --- |
+| setup | 18 s |
+| tables | 78 s |
+| size and cells | 64 s |
+| signoff | 4108 s: lock, pex, lvs and drc 16 s, spec 3771 s (540 ngspice runs), faults 337 s |
+| trim | 92 s |
+| tests | 778 s |
+| bank | 11 s |
+| panel | 5 s |
+
+Its spec run was 427 s shorter than the a0dd16c run's although the sweep bench adds 12 runs (about
+106 s of CPU time); the other benches' decks did not change between the two runs. The faults check was
+439 s shorter (miller_quarter on the schematic). The tests took 153 s more, of which the split
+study's tests are about 40 s. Against the targets this is still 86 minutes on 8 cores against 45.
+
 Where the time goes now: every operating point that ngspice solves from nothing takes about 1850
 iterations of gmin stepping, 3 to 4 s on the extracted netlist (310 transistors), and ngspice's ac
 analysis always starts from nothing, so the loop bench's 192 margins cost 192 such points a run. Loading

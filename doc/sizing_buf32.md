@@ -327,14 +327,24 @@ the pair's swing grows with its tail (about 1.4 V at 5 uA), past any degeneratio
 0.25 uA can carry, and the reading never fires. The boost's tails carry up to about 13 uA, so this is
 the case that matters.
 
+A second scratch run (2026-12-21, not kept) put the returned reading at one thirty-second into the
+schematic at tt, 4.75 V, without the detector that would read it: beside each input device a sense
+finger of 1/32 of its width (0.94/2 um NMOS, 1.25/4 um PMOS, narrower than the pairs' units, so the
+binned models set its share only roughly), read by a diode and returned through two mirrors of
+12.5/16 um into the device's own summing node. On a step between 0.3 and 4.3 V through 1.8 kOhm into
+3 kOhm and 220 pF, the capacitor's share of the step 3.6 us after each edge went from 95.39 / 95.73 %
+(rise / fall) to 95.40 / 96.00 % at code 0 and from 89.22 / 88.60 % to 89.34 / 88.98 % at code 31,
+and the output at 0.3 V moved by 0.01 mV at most. So the late part of Gm costs no rate there; the
+other corners, mismatch and the detector are not run.
+
 **No reading is chosen yet.** The gate-source reading as a difference pair is withdrawn for the two
 reasons above. The returned reading's costs scale with its sense fraction: by `ledgm.split.returned`
 (same point and date) its term at code 31 is 1.65 to 2.33 mV at one eighth, 0.85 to 1.23 mV at one
 sixteenth and 0.43 to 0.63 mV at one thirty-second, while its mirrors' pole falls from 179 to 358 kHz
 to 46 to 113 kHz, so a smaller fraction of Gm arrives later. A sense finger also carries the main
 device's body effect, which is what the gate-source reading misses. The next step is the returned
-reading at one thirty-second, with its late fraction of Gm judged by the charge bench's transient, and
-a reading from the same sense current that stays linear over the boosted swing. The structure itself,
+reading at one thirty-second over the corners and mismatch, with the detector that compares the two
+sides' sensed currents. The structure itself,
 the latch relation that follows it and the gate on the schematic are still to be built (issue 21).
 
 ## The benches
