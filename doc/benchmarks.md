@@ -164,6 +164,16 @@ Its spec run was 427 s shorter than the a0dd16c run's although the sweep bench a
 439 s shorter (miller_quarter on the schematic). The tests took 153 s more, of which the split
 study's tests are about 40 s. Against the targets this is still 86 minutes on 8 cores against 45.
 
+A clean clone of b1ff197 under `taskset -c 0,1` (2026-12-21 from 19:43 UTC; on the other six cores
+only the short scratch runs of doc/sizing_buf32.md, at nice 10, for its first 15 minutes) was stopped
+at 100 minutes, the target, in the sign-off stage: setup 25 s, tables 245 s, cells 61 s, drc, lvs and
+pex done at 352 s; then the 12 dc runs (2171 s together, 260 s the longest), the 12 loop runs (5176 s,
+499 s), the 12 charge runs (1279 s, 158 s) and about 140 of the 240 mc runs (18.8 s each on average)
+had ended, and no latch or sweep run had started. Its loop runs took 292 to 499 s, against 850 s in
+the 2-core run beside a second CI. An estimate from those per-run times, not a measurement: the
+spec run would end near 7900 s and the whole CI near 9800 s (163 minutes), past both the target and
+CI's limit of 120 minutes.
+
 Where the time goes now: every operating point that ngspice solves from nothing takes about 1850
 iterations of gmin stepping, 3 to 4 s on the extracted netlist (310 transistors), and ngspice's ac
 analysis always starts from nothing, so the loop bench's 192 margins cost 192 such points a run. Loading

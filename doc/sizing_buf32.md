@@ -334,8 +334,11 @@ binned models set its share only roughly), read by a diode and returned through 
 12.5/16 um into the device's own summing node. On a step between 0.3 and 4.3 V through 1.8 kOhm into
 3 kOhm and 220 pF, the capacitor's share of the step 3.6 us after each edge went from 95.39 / 95.73 %
 (rise / fall) to 95.40 / 96.00 % at code 0 and from 89.22 / 88.60 % to 89.34 / 88.98 % at code 31,
-and the output at 0.3 V moved by 0.01 mV at most. So the late part of Gm costs no rate there; the
-other corners, mismatch and the detector are not run.
+and the output at 0.3 V moved by 0.01 mV at most. The same runs at ss_hot, ss_cold, ff_cold, fs_cold
+and sf_hot, both supplies, moved the code-0 rates by -0.01 to +0.15 points on the rising edge and
++0.13 to +0.35 points on the falling edge, and the code-31 rates by -0.86 (fs_cold, 4.75 V, rise) to
++0.72 points (sf_hot, 4.75 V, rise). So the late part of Gm costs no more than 0.01 points of code-0
+rate; mismatch and the detector are not run.
 
 **No reading is chosen yet.** The gate-source reading as a difference pair is withdrawn for the two
 reasons above. The returned reading's costs scale with its sense fraction: by `ledgm.split.returned`
