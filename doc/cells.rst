@@ -9,8 +9,8 @@ the cells alone also use the plan's start point in ``tests/cases/buf32_start.jso
 rgd_bank
 --------
 
-A bank is R0 (``r0_units`` unit strips, one at the sized point) followed by five binary-weighted
-segments of 1, 2, 4, 8 and 16 unit strips, all res_high_po at 0.69 um wide (57 um long at the sized
+A bank is R0 (``r0_units`` unit strips, two at the sized point) followed by five binary-weighted
+segments of 1, 2, 4, 8 and 16 unit strips, all res_high_po at 0.69 um wide (28 um long at the sized
 point). Each segment is bypassed by a 5 V transmission
 gate while its bit is 0, so code 0 is the lowest resistance. Every bit drives two 5 V inverters:
 the first gives the gate of the switch NMOS, the second the gate of the switch PMOS, and the code
@@ -30,11 +30,12 @@ input sees a single inverter.
    * - VDD, VSS
      - supplies; VSS is the substrate tie and the resistors' body
 
-At tt, with BOT at 1.0 V and 1 uA pushed into TOP, the sized bank measures 32.5 kOhm at code 0 and
-875.9 kOhm at code 31, and rises with every code (``make bank`` on the extracted netlist,
-2026-12-20). The step between codes is one unit strip (27.4 kOhm at tt) less or more the
-on-resistance of the gates that change state, about 1 kOhm each, so it runs from 26.4 kOhm to
-30.3 kOhm. The plan's start point (five strips of 28.5 um in R0) measured 74.8 and 502.2 kOhm. ``tests/test_bank.py`` holds the hand calculation these are compared with.
+At tt, with BOT at 1.0 V and 1 uA pushed into TOP, the sized bank measures 32.44 kOhm at code 0
+and 452.53 kOhm at code 31, and rises with every code (``make bank`` on the extracted netlist of
+commit 3282bf6, 2026-12-22). The step between codes is one unit strip (13.7 kOhm at tt) less or
+more the on-resistance of the gates that change state, about 1 kOhm each, so it runs from
+12.75 kOhm to 16.63 kOhm. The plan's start point (five strips of 28.5 um in R0) measured 74.8
+and 502.2 kOhm. ``tests/test_bank.py`` holds the hand calculation these are compared with.
 
 inpair_n and inpair_p
 ---------------------
@@ -56,7 +57,9 @@ banks are crossed as the plan asks: RGD1 degenerates M1 and M4, RGD2 degenerates
    * - TAIL
      - common tail, the bottom of both banks
    * - RGD1_0 .. RGD1_4, RGD2_0 .. RGD2_4
-     - the two codes
+     - the channel's code, the same in both banks; the offset trim moves them apart by a few
+       codes at most, and with RGD1 at 16 and RGD2 at 0 the buffer's output latches far below a
+       4.0 V input at tt
    * - VDD, VSS
      - supplies
 

@@ -65,14 +65,14 @@ that everything that failed stands in `signoff/pending` with its reason.
 | `ledgm panel PANEL.toml --charging` | charging rate of each channel, lumped, distributed and Elmore, and the spread (doc/panel.md) |
 | `ledgm size PANEL.toml --out build/buf32` | sizes.json, the schematics and netlist of buf32 and its bench decks; each design relation's margin with every term of the offset and latch relations, and a refusal naming the relation a point misses (doc/sizing_buf32.md) |
 | `ledgm size PANEL.toml --out build/buf32 --study` | the same for a point that misses a relation: the refusal is printed and listed in sizes.json, and the build is written so that the benches can measure it. `make size` uses it, because the sized point misses the offset and latch relations |
-| `ledgm trim build/buf32 --rrouting 0.3k,1.05k,1.8k --corner tt` | the charge bench's trim search through `signoff sim` at the corners named (a process name stands for each of its corners); the code of each line and the spread, printed and in `build/buf32/trim.json`, and `--schematic` runs it on the schematic even where there is a layout |
+| `ledgm trim build/buf32 --rrouting 0.3k,1.05k,1.8k --corner tt` | the charge bench's trim search through `signoff sim` at the corners named (a process name stands for each of its corners); the code of each line and the spread, printed and in `build/buf32/trim.json`, and `--schematic` runs it on the schematic even where there is a layout. The codes keep the spread only at the corner and supply where the search ran: codes found at tt and held fail spread_ratio at ss_hot, ss_cold and ff_cold |
 | `ledgm bench build/buf32 --benches mc,rout --corners tt,ss --mc 20` | the benches through `signoff sim`; per corner and supply the range of each figure, the mean, sigma and abs(mean) + 3 sigma of each sampled figure with the samples past 100 mV, and the closed-loop output impedance beside the paper's 1/gm + R_GD, in `build/buf32/bench/characterisation.md` |
 | `ledgm latch build/buf32 --corner tt` | the latch bench's step at code 31 without mismatch through `signoff sim`, by default at the supplies of the latch rows; each run's `error_rise_mv` and `error_fall_mv` as a table. It judges nothing, and exits 2 where a run fails or a figure can't be read. `--schematic` runs it on the schematic even where there is a layout |
 | `ledgm signoff buf32` | `signoff run signoff/buf32.toml`, with the spec rows on buf32's extracted netlist |
 
-`make trim` writes the trim codes at tt, and `make bench` the mismatch picture into
-doc/mismatch_buf32.md (the mc and latch benches, 20 samples, tt, ss_hot, ff_cold and sf_hot, both
-supplies).
+`make trim` writes the trim codes found at tt, which keep the spread only there, and `make bench`
+the mismatch picture into doc/mismatch_buf32.md (the mc and latch benches, 20 samples, tt, ss_hot,
+ff_cold and sf_hot, both supplies).
 `make bench-signoff` times a whole `signoff run` with its ngspice runs into doc/benchmarks.md,
 `make bench-tables` does the same for a full `ledgm tables` run, `make picture` renders
 buf32's layout into doc/layout_buf32.png, and

@@ -22,7 +22,11 @@ The buffer is the two-stage class-AB amplifier of the plan, built from the cells
 | bias | MB (IBIAS diode), mirrors to every branch | everything is derived from the 1 uA into IBIAS |
 
 The ports are those of the plan's table, in this order: VDD, VSS, INP, INN, OUT, IBIAS, RGD1_0 to
-RGD1_4, RGD2_0 to RGD2_4. Device names, nets and the role of each device are in `ledgm/buffer.py`.
+RGD1_4, RGD2_0 to RGD2_4. Both banks carry the channel's code, and the offset trim moves RGD1 and
+RGD2 apart by a few codes at most. The tail boost flows through both banks, so the offset that
+unequal codes make grows with the tail current, and a large difference turns the up detector on,
+which adds tail current. With RGD1 at 16 and RGD2 at 0 the output latches far below a 4.0 V input
+at tt. Device names, nets and the role of each device are in `ledgm/buffer.py`.
 
 The boost is off while |INP - INN| is below about 0.22 V and fully on above about 0.51 V
 (`boost_window_v` in sizes.json, from the table of MDU1 at tt). Fully on, each tail gets 12 uA more,
@@ -421,9 +425,15 @@ pointing the configuration's `charge_deck` entry at it, so the codes in `trim.js
 same search that signoff judges. A process name stands for every corner of that process. A list
 with a value that is not a number, a value of 0 or less, a line given twice or fewer than two lines
 is refused before anything is written; so is a corner the specification does not have, and a build
-folder without its netlist. At tt the search gives code 8 for the 1.05 kOhm line and code 12 for the
-0.3 kOhm line at 4.75 V, and codes 9 and 14 at 5.25 V (`make bench-signoff`, 2026-12-20; the codes
-at every corner are in the table of Figures on the schematic).
+folder without its netlist. The table of Figures on the schematic gives the codes that the search
+found at each corner and supply.
+
+The codes keep the spread_ratio row only at the corner and supply where the search ran. A chip is
+trimmed once and then runs over the whole supply and temperature range with the same codes, and
+codes found at tt and held at the other corners fail spread_ratio at ss_hot, ss_cold and ff_cold.
+The best code moves with process, temperature and supply (19 to 31 for the 0.3 kOhm line in that
+table), and the two edges answer the code differently. The charge bench searches the codes again in every run, as
+the spread_ratio row asks, so signoff never judges a code held across corners.
 
 `ledgm bench` runs any of the benches through `signoff sim` at the corners, supplies and sample
 count given, and writes `characterisation.md` and `.json`: the range of each figure, and for sampled
