@@ -432,8 +432,8 @@ The codes keep the spread_ratio row only at the corner and supply where the sear
 trimmed once and then runs over the whole supply and temperature range with the same codes, and
 codes found at tt and held at the other corners fail spread_ratio at ss_hot, ss_cold and ff_cold.
 The best code moves with process, temperature and supply (19 to 31 for the 0.3 kOhm line in that
-table), and the two edges answer the code differently. The charge bench searches the codes again in every run, as
-the spread_ratio row asks, so signoff never judges a code held across corners.
+table), and the two edges answer the code differently. The charge bench searches the codes again
+in every run, as the spread_ratio row asks, so signoff never judges a code held across corners.
 
 `ledgm bench` runs any of the benches through `signoff sim` at the corners, supplies and sample
 count given, and writes `characterisation.md` and `.json`: the range of each figure, and for sampled
